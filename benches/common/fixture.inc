@@ -1,0 +1,17 @@
+* supplies and pins
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+Vva vas 0 {va}
+Rva vas va 100
+Vvb vbs 0 2.5
+Rvb vbs vb 1k
+
+* bench reference: a 10 uA PMOS mirror output drawn from VDD, which stops when the pin opens
+Vrs vdd_ref 0 {vdd}
+Iref gref 0 10u
+XPR1 gref gref vdd_ref vdd_ref sg13_hv_pmos w=8u l=4u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XPR2 ibias gref vdd vdd sg13_hv_pmos w=8u l=4u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+
+* filter, loaded by the readout input
+X1 in out va vb ibias en test clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd vddl 0 bpf
+Cload out 0 5p
