@@ -1,0 +1,18 @@
+Whole filter in transient with a 200 mVpp tone at 500 kHz
+.include ../circuits/bpf.spice
+.include common/fixture.inc
+Vin src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 500k)
+Rsrc src in 100
+Ven en 0 {vdd}
+Vtest test 0 0
+Vclk clk 0 0
+Vrst rst_n 0 0
+.control
+.include common/vbsearch.inc
+* settle 15 periods past the ring-up, then keep 10 periods for the spectrum
+tran 10n 50u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata tone500.txt v(out) v(in)
+.endc
+.end
