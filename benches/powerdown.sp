@@ -1,6 +1,7 @@
 Power-down current with the counter clock running
 .include ../circuits/bpf.spice
 .include common/fixture.inc
+.include common/counter.inc
 Vin src 0 dc {vdd/2}
 Rsrc src in 100
 Ven en 0 0

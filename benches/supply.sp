@@ -5,8 +5,6 @@ Vin src 0 dc {vdd/2}
 Rsrc src in 100
 Ven en 0 {vdd}
 Vtest test 0 0
-Vclk clk 0 0
-Vrst rst_n 0 0
 .control
 * VB at mid-range; the current hardly depends on it
 alter vvb dc = 2.5

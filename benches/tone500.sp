@@ -5,8 +5,6 @@ Vin src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 500k)
 Rsrc src in 100
 Ven en 0 {vdd}
 Vtest test 0 0
-Vclk clk 0 0
-Vrst rst_n 0 0
 .control
 .include common/vbsearch.inc
 * settle 15 periods past the ring-up, then keep 10 periods for the spectrum

@@ -5,8 +5,6 @@ Vin src 0 dc {vdd/2} ac 1
 Rsrc src in 100
 Ven en 0 {vdd}
 Vtest test 0 0
-Vclk clk 0 0
-Vrst rst_n 0 0
 .control
 op
 let vb_bottom = v(pvb_min)

@@ -8,8 +8,6 @@ Ven1 en_a 0 pwl(0 0 2u 0 2.01u {vdd})
 Ven2 en_b en_a dc {vdd}
 Ren en_b en 1k
 Vtest test 0 0
-Vclk clk 0 0
-Vrst rst_n 0 0
 .control
 .include common/vbsearch.inc
 alter ven2 dc = 0

@@ -1,5 +1,5 @@
 * Bias, references, enable and precharge
-.subckt bias ibias en a b c vcm vw0 vw0b vgn vgp vnc vpc vbn vbp rdy vdd vss
+.subckt bias ibias en a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss
 * enable inverter
 XIP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XIN enb en vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
@@ -23,18 +23,6 @@ XNC vpc vbn vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XDD vpc vpc vdd vdd sg13_hv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XOD vpc en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* CDBA input gates: quarter-size replica of the common-gate pair at 5 uA, sitting on VW0,
-* so every CDBA input idles at 20 uA with X at the VW0 level
-XRP vgn vbp vdd vdd sg13_hv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XRN vgn vgn vw0 vss sg13_hv_nmos w=5u l=0.5u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XRQ vgp vgp vw0 vw0 sg13_hv_pmos w=10u l=0.5u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XRS vgp vbn vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-* decoupling against the X-node swing coupled through the common-gate devices
-XCGN vgn vss cap_cmim w=25.8u l=25.8u
-XCGP vgp vss cap_cmim w=25.8u l=25.8u
-XOGN vgn enb vss vss sg13_hv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XOGP vgp en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-
 * VCM reference, 0.606 of VDD from rhigh, switched off with EN
 XSD vtop enb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XRH1 vtop vref vss rhigh w=0.5u l=95u b=0
@@ -43,8 +31,8 @@ XCR vref vss cap_cmim w=25.8u l=25.8u
 XVD vref vcm en vbn vdd vss vcmdrv
 
 * VW0 followers, the same cell as every w buffer; vw0b feeds MRC2 alone
-XW0 vcm vw0 vbn en vdd vss wbuf ratio=4
-XW0B vcm vw0b vbn en vdd vss wbuf ratio=4
+XW0 vcm vw0 vbn vbp en vdd vss wbuf ratio=4
+XW0B vcm vw0b vbn vbp en vdd vss wbuf ratio=4
 
 * wake-up timer: 1.2 uA into 2 pF crosses the inverter threshold about 2.5 us after EN
 XTP tim vbp vdd vdd sg13_hv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u

@@ -1,5 +1,5 @@
 * Inductorless band-pass filter, top
-.subckt bpf in out va vb ibias en test clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd vddl vss
+.subckt bpf in out va vb ibias en test osc enl testl vdd vddl vss
 * series resonator: Cs from IN to A, the gyrator inductor from A to B, R from B to VCM
 XCS1 a in cap_cmim w=57.7u l=57.7u
 XCS2 a in cap_cmim w=57.7u l=57.7u
@@ -9,25 +9,24 @@ XCC1 c vss cap_cmim w=57.7u l=57.7u
 XCC2 c vss cap_cmim w=57.7u l=57.7u
 
 * gyrator: CDBA1 with MRC1 and MRC3 is the core; MRC2 and MRC1 face opposite ways
-XG p1 n1 c w1 w2 w3 va vb vw0 vgn vgp vnc vpc vbn en vdd vss gyrator_core
+XG p1 n1 c w1 w2 w3 va vb vw0 vnc vpc vbn vbp en vdd vss gyrator_core
 * MRC2: its VA current from w1 enters p2, so node A takes +g vC
 XM2 w1 vw0b p2 n2 va vb vss mrc
-XC2 p2 n2 a w2 vgn vgp vnc vpc vbn en vdd vss cdba ratio=6
+XC2 p2 n2 a w2 vw0b vnc vpc vbn vbp en vdd vss cdba ratio=6
 * MRC4: its VA current from w1 enters n3, so node B takes -g vC; w3 matches w2 so
 * that MRC1 and MRC3 see equal buffer gains, which set the peak gain
 XM4 w1 vw0 n3 p3 va vb vss mrc
-XC3 p3 n3 b w3 vgn vgp vnc vpc vbn en vdd vss cdba ratio=6
+XC3 p3 n3 b w3 vw0 vnc vpc vbn vbp en vdd vss cdba ratio=6
 
 * bias, references, precharge
-XB ibias en a b c vcm vw0 vw0b vgn vgp vnc vpc vbn vbp rdy vdd vss bias
+XB ibias en a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss bias
 * OUT copies node B
 XO b out en vbn vdd vss outamp
-* production test path
+* production test path; osc, enl and testl feed the counter, which runs in co-simulation
 XT test en rdy c w1 vw0 p1 n1 va vb vbp vdd vss testmode
 XLE en enl vddl vss lvlshift
 XLT test testl vddl vss lvlshift
 XS out en test osc vddl vdd vss slicer
-XF clk rst_n enl testl osc code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vddl vss fcount_a
 
 * estimated wire loads, 20 fF per signal net of the resonator and 10 fF per CDBA input
 CWA a vss 20f
