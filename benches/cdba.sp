@@ -26,7 +26,7 @@ Ip3 p3 0 0
 In3 n3 0 0
 .control
 * VB for about 500 kHz in the filter
-alter vvb dc = 2.65
+alter vvb dc = 2.74
 op
 
 * input resistance at 10 kHz, from a 1 A AC current

@@ -4,17 +4,21 @@
 XIP testb test vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XIN testb test vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
-* limiter: PMOS pair, 10 uA tail into 6 kOhm loads clips w1 - VW0 at +-60 mV on both half-cycles
+* limiter: PMOS pair, 10 uA tail into 12 kOhm loads clips w1 - VW0 at +-120 mV on both half-cycles;
+* a +-60 mV clip left the small-signal gain below 1 and the oscillation died away
 XTS tail testb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XTB tail0 vbp tail vdd sg13_hv_pmos w=8u l=4u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XLA lim_n w1 tail0 tail0 sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XLB lim_p vw0 tail0 tail0 sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* loads return to VW0, so the limiter's outputs sit 30 mV above the CDBA inputs
-XRA lim_n vw0 vss rppd w=1u l=21.5u b=0
-XRB lim_p vw0 vss rppd w=1u l=21.5u b=0
+* loads return to VW0, so the limiter's outputs sit 60 mV above the CDBA inputs
+XRA lim_n vw0 vss rppd w=1u l=43u b=0
+XRB lim_p vw0 vss rppd w=1u l=43u b=0
 
-* MRC5: lim_p follows w1, and its VA current enters p1, so node C gets +g5 vC
-XM5 lim_p lim_n p1 n1 ga5 gb5 vss mrc
+* MRC5 as three repeated quads, for a loop gain r near 3 at tt: lim_p follows w1 and its VA
+* current enters p1, so node C gets +g5 vC
+XM5A lim_p lim_n p1 n1 ga5 gb5 vss mrc
+XM5B lim_p lim_n p1 n1 ga5 gb5 vss mrc
+XM5C lim_p lim_n p1 n1 ga5 gb5 vss mrc
 * gate switches: VA and VB in test mode, VSS otherwise
 XGAN ga5 test va vss sg13_hv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XGAP ga5 testb va vdd sg13_hv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u

@@ -2,7 +2,7 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vva va 0 {va}
-Vvb vb 0 2.5
+Vvb vb 0 2.74
 Iref vdd ibias 10u
 XB ibias en pa0 pb0 pc0 vcm vw0 vw0b vnc vpc vbn vbp rdy vdd 0 bias
 Cpa pa0 0 10p

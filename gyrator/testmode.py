@@ -1,0 +1,133 @@
+# Test-mode bench
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from gyrator import measure
+from gyrator.measure import MeasureError
+from gyrator.post import read_sweep, real_vector, ac_response
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["mrc", "wbuf", "cdba", "gyrator_core", "bias", "outamp", "vcmdrv", "testmode", "lvlshift", "slicer", "bpf"]
+F_CLK = 10e6
+PERIODS = 8
+
+
+def spiceinit(folder):
+    """One thread a run, and the kit's compiled device models."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {kit / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def netlist_head(title):
+    """Models and corner from signoff, the core as signoff gives it, then the other blocks."""
+    head = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    head += [f".include {ROOT / 'circuits' / (block + '.spice')}" for block in BLOCKS]
+    head.append((ROOT / "benches" / "common" / "fixture.inc").read_text())
+    return "\n".join(head)
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"testmode: running {deck.name}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
+        raise MeasureError(f"ngspice failed on {deck.name}; see {name}.log")
+    return result.stdout
+
+
+def search_deck():
+    search = (ROOT / "benches" / "common" / "vbsearch.inc").read_text()
+    return netlist_head("Test mode: VB for 500 kHz and the AC f0") + f"""
+Vin src 0 dc {{vdd/2}} ac 1
+Rsrc src in 100
+Ven en 0 {{vdd}}
+Vtest test 0 0
+.control
+{search}
+ac dec 200 200k 2meg
+set wr_singlescale
+set wr_vecnames
+wrdata testmode_ac.txt v(out) v(in)
+.endc
+.end
+"""
+
+
+def counter_deck(vb):
+    counter = (ROOT / "circuits" / "fcount_a.spice").read_text()
+    counter = counter.replace("$ROOT/build/logic/fcount.vvp", "./fcount.vvp")
+    return netlist_head("Test mode: oscillation counted against a 10 MHz clock") + counter + f"""
+XF clk rst_n enl testl osc code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vddl 0 fcount_a
+* IN stays driven, so Cs closes the loop; TEST rises at 2 us
+Vin src 0 dc {{vdd/2}}
+Rsrc src in 100
+Ven en 0 {{vdd}}
+Vtest test_s 0 pwl(0 0 2u 0 2.01u {{vdd}})
+Rtest test_s test 1k
+Vclk clk_s 0 pulse(0 {{vddl}} 0 2n 2n 48n 100n)
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 0 0.5u 0 0.51u {{vddl}})
+Rrst rst_s rst_n 50
+.control
+alter vvb dc = {vb}
+tran 10n 80u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata testmode_code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(out)
+.endc
+.end
+"""
+
+
+def final_code(path, vddl):
+    record = read_sweep(path, "time")
+    bits = [real_vector(record, f"v(code{bit})")[-1] > vddl / 2 for bit in range(10)]
+    if real_vector(record, "v(valid)")[-1] < vddl / 2:
+        raise MeasureError("VALID is low at the end of the run: no code was counted")
+    return sum(int(bit) << position for position, bit in enumerate(bits))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    spiceinit(folder)
+    vvp = ROOT / "build" / "logic" / "fcount.vvp"
+    if not vvp.exists():
+        raise MeasureError(f"{vvp} is missing; run make logic")
+    link = folder / "fcount.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+
+    out = run(folder, "testmode_search", search_deck())
+    found = re.findall(r"^vb500_v = (\S+)", out, re.M)
+    if not found:
+        raise MeasureError("the VB search printed no vb500_v")
+    vb = float(found[-1])
+    f_ac = measure.peak_response(*ac_response(str(folder / "testmode_ac.txt"), "v(out)", "v(in)")).f0
+
+    run(folder, "testmode_counter", counter_deck(vb))
+    code = final_code(str(folder / "testmode_code.txt"), vddl)
+    error = measure.code_error_pct(code, F_CLK, f_ac, PERIODS)
+    print(f"vb500_v = {vb:.6g}")
+    print(f"f_ac_khz = {f_ac / 1e3:.6g}")
+    print(f"code = {code}")
+    print(f"f_code_khz = {PERIODS * F_CLK / code / 1e3:.6g}")
+    print(f"code_error_pct = {error:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"gyrator.testmode: error: {error}", file=sys.stderr)
+        sys.exit(1)
