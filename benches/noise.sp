@@ -17,7 +17,6 @@ meas ac f_hi when vm(out)=edge fall=1
 set f_lo = $&f_lo
 set f_hi = $&f_hi
 noise v(out) vin dec 100 $f_lo $f_hi
-setplot noise2
 let out_uv = onoise_total*1e6
 echo "output_uvrms = $&out_uv"
 .endc

@@ -6,6 +6,9 @@ Rsrc src in 100
 Ven en 0 {vdd}
 Vtest test 0 0
 .control
+* vectors made before the first analysis live in the const plot and stay visible
+let f0_list = vector(4)
+let k = 0
 op
 let vb_bottom = v(pvb_min)
 let vb_top = v(pvb_max)
@@ -14,37 +17,20 @@ set vb_top = $&vb_top
 
 * low end: f0 at the top of the VB range
 alter vvb dc = $vb_top
-ac dec 60 10k 5meg
-meas ac f0_top when vp(out)=0
-meas ac gain_top_db max vdb(out)
-let f0_low = f0_top/1000
+ac dec 60 5k 5meg
+.include common/center.inc
+let f0_low = f_center/1000
 echo "f0_low_khz = $&f0_low"
 
 * high end: the highest f0 over the bottom 0.45 V of the range, where the VB devices turn off
-alter vvb dc = $vb_bottom
-ac dec 60 100k 5meg
-meas ac f0_a when vp(out)=0
-set f0_a = $&f0_a
-let vb_step = $vb_bottom + 0.15
-alter vvb dc = $&vb_step
-ac dec 60 100k 5meg
-meas ac f0_b when vp(out)=0
-set f0_b = $&f0_b
-let vb_step = $vb_bottom + 0.3
-alter vvb dc = $&vb_step
-ac dec 60 100k 5meg
-meas ac f0_c when vp(out)=0
-set f0_c = $&f0_c
-let vb_step = $vb_bottom + 0.45
-alter vvb dc = $&vb_step
-ac dec 60 100k 5meg
-meas ac f0_d when vp(out)=0
-set f0_d = $&f0_d
-let f0_list = vector(4)
-let f0_list[0] = $f0_a
-let f0_list[1] = $f0_b
-let f0_list[2] = $f0_c
-let f0_list[3] = $f0_d
+while k < 4
+  let vb_step = $vb_bottom + 0.15*k
+  alter vvb dc = $&vb_step
+  ac dec 60 100k 10meg
+  .include common/center.inc
+  let f0_list[k] = f_center
+  let k = k + 1
+end
 let f0_high = vecmax(f0_list)/1000
 echo "f0_high_khz = $&f0_high"
 .endc

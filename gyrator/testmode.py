@@ -44,7 +44,9 @@ def run(folder, name, text):
 
 
 def search_deck():
-    search = (ROOT / "benches" / "common" / "vbsearch.inc").read_text()
+    common = ROOT / "benches" / "common"
+    search = (common / "vbsearch.inc").read_text()
+    search = search.replace(".include center.inc", (common / "center.inc").read_text())
     return netlist_head("Test mode: VB for 500 kHz and the AC f0") + f"""
 Vin src 0 dc {{vdd/2}} ac 1
 Rsrc src in 100

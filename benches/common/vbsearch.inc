@@ -1,13 +1,14 @@
-* set VB for f0 = 500 kHz: bisection on the zero-phase frequency of OUT
+* set VB for f0 = 500 kHz: bisection on the centre of the -3 dB band of OUT, which,
+* unlike the zero-phase frequency, no far-off phase crossing can mislead
 let vb_lo = 2.0
-let vb_hi = 2.85
+let vb_hi = 2.9
 let step = 0
 while step < 14
   let vb_try = (vb_lo + vb_hi)/2
   alter vvb dc = $&vb_try
-  ac dec 40 100k 3meg
-  meas ac f_zero when vp(out)=0
-  if f_zero > 500k
+  ac dec 40 50k 5meg
+  .include center.inc
+  if f_center > 500k
     let vb_lo = vb_try
   else
     let vb_hi = vb_try

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The architecture was reviewed before design by reviewers who worked concrete cases through it
+by hand, and a second review of the plan added five more cases. Each finding below gives the
+failing case, its severity, what was done, and the bench or run in this project that covers it.
+Bench names are those of ``signoff/bpf.toml``; "pending" means the row is listed in
+``signoff/pending`` with its best figure.
+
+Findings on the architecture
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - With the MRC signs of the first plan the gyrator is a negative inductor: a right-half-plane
+       root of about 3.5e6 1/s at 500 kHz, and the nodes run to a rail 2 us after release.
+     - blocks every row
+     - MRC1 and MRC2 face opposite ways (``circuits/bpf.spice``, ``circuits/gyrator_core.spice``);
+       each instance carries a comment with its transfer sign.
+     - ``ac500`` (resonance with zero phase at f0), ``stability``, the ``iz_phase_deg`` figure of
+       ``cdba``, and the planted fault ``mrc2_orientation``, which must fail ``function_tt``.
+   * - DR-2
+     - A w follower as OUT makes the gain at f0 that of the follower, 0.73 to 0.84.
+     - blocks function rows
+     - OUT is node B copied by ``outamp``, a two-stage amplifier with an NMOS input pair.
+     - ``function`` (transient gain at tt), ``ac500`` peak gain at every corner, ``loops``.
+   * - DR-3
+     - A plain 50 uA follower on w1 cannot carry the MRC input current; HD2 of about -26 dBc.
+     - blocks thd_500k
+     - ``wbuf`` is a class-AB output pair inside a local loop whose reference is a PMOS follower
+       at constant current, so w sits one Vsg below z with no body effect. The open-loop first
+       cut measured -22.7 dBc THD; the loop brought it to -28.8 dBc at tt. Still short of the row.
+     - ``cdba`` figures ``ripple_2f_mv`` and ``w_thd_dbc``; ``thd`` (pending).
+   * - DR-4
+     - With K of 66 uS/V the highest f0 is 890 to 950 kHz.
+     - blocks f0_high
+     - MRC devices are 3.5 um / 4 um, K of about 115 uS/V at tt.
+     - ``tuning`` at every corner.
+   * - DR-5
+     - Unregulated CDBA inputs move X by tens of mV and the loaded g differs from the MRC's own.
+     - blocks thd_500k and model_f0
+     - Each CDBA input has its own regulation amplifier (PMOS pair to VW0) driving the class-AB
+       pair through a translinear chain. rin fell from 1.67 kOhm to 12 Ohm at tt.
+     - ``cdba`` (``rin_ohm``, ``iz_thd_dbc``); the model is not built yet (pending).
+   * - DR-6
+     - Phase lag of the double-mirror path lifts the peak gain.
+     - blocks function_tt
+     - Short mirror devices, and the small-swing MRC3 on the double-mirror path. The lag figure
+       is printed by ``cdba`` as ``iz_phase_deg``.
+     - ``ac500`` peak gain, ``cdba``.
+   * - DR-7
+     - 170 uA per CDBA did not pay for the structure.
+     - blocks idd_enabled
+     - Branch currents were set block by block; see the supply table of the datasheet.
+     - ``supply`` at tt.
+   * - DR-8
+     - MRC5 alone cannot limit the test-mode amplitude.
+     - blocks test_code
+     - A PMOS-pair limiter clips w1 - VW0 on both half-cycles before MRC5. A +-60 mV clip left the
+       loop gain below one (the oscillation decayed); the built limiter clips at +-120 mV and MRC5
+       is three repeated quads.
+     - ``testmode`` at every corner and over mismatch.
+   * - DR-9
+     - Power-down left the reference, slicer and counter clock drawing current.
+     - blocks idd_powerdown
+     - IBIAS is opened by a series switch; the bench reference is a PMOS mirror output from VDD,
+       which stops when the pin opens. The slicer is off unless EN and TEST are both high.
+     - ``powerdown`` at 85 C and 3.6 V, counting VDD, VDDL and the reference.
+   * - DR-10
+     - ngspice bridges pass unknown states into the counter and count edges twice.
+     - blocks test_code
+     - Every bridge into ``fcount_a`` has in_low equal to in_high at VDDL/2.
+     - ``testmode``; the logic bench is not built yet (pending).
+   * - DR-11
+     - A shared VW0 couples node A into MRC2.
+     - risks q_500k
+     - MRC2 has its own VW0 copy (``vw0b``), and both copies are the feedback ``wbuf``.
+     - ``ac500`` Q at every corner.
+   * - DR-12
+     - The loss budget named the wrong nodes.
+     - risks q_500k
+     - No change to the circuit was needed for this. The first transistor run showed that the
+       peak gain is set by the ratio of the two sensing paths into node C (w2 and w3 buffer gains,
+       and the CDBA's p-path and n-path gains multiplied by Gs/g), so w2 and w3 are equal cells and
+       the p and n paths are matched within 0.2%.
+     - ``ac500`` at every corner.
+   * - DR-13
+     - The longest runs could exceed CI's time.
+     - minor
+     - CLK is still outside the test-mode and power-down benches; the stability run at vb_max
+       reads a late window of a 200 us run. The test mode is the longest run.
+     - The duration of ``.ci/run``.
+   * - DR-14
+     - f0 is flat for VB below about 2.1 V, so linearity over the whole pin range cannot hold.
+     - minor
+     - The linearity figure is to be taken over the VB span that tunes 250 kHz to 1 MHz.
+     - The model (pending).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R2-1
+     - EN and TEST, 3.3 V logic, would drive thin-oxide counter inputs at up to 3.6 V.
+     - damages silicon
+     - ``lvlshift`` down-shifts EN and TEST to VDDL with sg13_hv devices on the VDDL rail; the
+       counter sees only ``enl`` and ``testl``.
+     - ``testmode`` and ``powerdown`` run the shifters; a block check of the shifters at every
+       corner was run outside CI and is not a row.
+   * - R2-2
+     - The power-down row cannot see the counter's leakage or its running clock, since the
+       counter runs in co-simulation with no supply current.
+     - risks idd_powerdown
+     - Not fixed. The bench runs CLK at 10 MHz during power-down, but the counter's own
+       current is not counted until its routed netlist exists.
+     - Still open, listed in ``signoff/pending``.
+   * - R2-3
+     - Cycling EN with TEST high resumes an old count and reports a false code with VALID.
+     - wrong code
+     - ``fcount`` clears count, skip state, CODE and VALID asynchronously whenever EN or TEST is
+       low, so the 16-period skip restarts. The kick fires only once EN, TEST and the wake-up
+       timer are all high, so it is never lost in the precharge.
+     - A co-simulation run of the counter with EN cycled (code 160 both times) was made outside CI;
+       the logic bench that will hold it is pending.
+   * - R2-4
+     - The loops row left out the CDBA input regulation loops.
+     - hides instability
+     - The inputs now have regulation loops, and ``loops`` steps the input current with MRC1 and
+       MRC3 attached, idle and on top of 60 uA of signal current, and takes the worst overshoot.
+     - ``loops`` at every corner.
+   * - R2-5
+     - The source impedance at IN adds to R and has no limit; an open IN in test mode removes Cs
+       from the resonator.
+     - risks q_500k and test_code
+     - IN has a maximum source impedance of 100 Ohm (1.5% of R), and every bench drives IN through
+       100 Ohm. In test mode IN must be driven or AC-grounded; the test-mode bench holds it.
+     - Every bench through ``benches/common/fixture.inc`` and ``gyrator/testmode.py``.
