@@ -1,0 +1,124 @@
+# comet-gyrator
+
+comet-gyrator is an inductorless band-pass filter for the readout channel of a duty-cycled
+resonant-sensor chip on IHP SG13G2. It is a series RLC resonator whose inductor is synthesised
+by a gyrator of three current differencing buffered amplifiers (CDBAs) with MOS resistive
+circuits (MRCs) around one grounded capacitor. The MRC gate voltage VB tunes f0 from 250 kHz to
+1 MHz, with Q of about 5 at 500 kHz. A production test mode turns the resonator into an
+oscillator and counts its period against a 10 MHz clock.
+
+The technique follows A. U. Keskin and E. Hancioglu, "CDBA-Based Synthetic Floating Inductance
+Circuits with Electronic Tuning Properties", ETRI Journal, vol. 27, no. 2, 2005 (sections II and
+IV): three CDBAs and four MRCs give a floating inductor L = C/g^2 with a grounded capacitor.
+
+```
+ IN --[Cs 10p]-- A ========= floating inductor L = C/g^2 ========= B --[R 6.8k]-- VCM
+                 |                                                 |
+     CDBA2 (z = A, w2) <-- MRC2 -- w1 -- MRC4 --> CDBA3 (z = B, w3) +--> outamp --> OUT --> slicer --> OSC
+                 |                 |                                |
+               MRC1 --> CDBA1 (z = C, w1) <-- MRC3 -----------------+
+                            |
+                          [C 10p]
+                            |
+                           VSS        test mode: limiter and MRC5 add +g5 vC into node C
+```
+
+The input drives Cs, the gyrator joins nodes A and B, and R returns B to VCM. The voltage across
+R is the band-pass output, which `outamp` copies to OUT. With g1 = g2 = g, f0 = g/(2 pi C) and
+Q = 1/(2 pi f0 Cs R).
+
+## Blocks
+
+| cell | file | contents |
+|---|---|---|
+| mrc | `circuits/mrc.spice` | four equal triode sg13_hv_nmos, K about 115 uS/V |
+| wbuf | `circuits/wbuf.spice` | class-AB level-shifting buffer with local feedback |
+| cdba | `circuits/cdba.spice` | two regulated class-AB common-gate inputs, cascoded mirrors, a wbuf |
+| gyrator_core | `circuits/gyrator_core.spice` | CDBA1 with MRC1 and MRC3 |
+| bias | `circuits/bias.spice` | mirrors from IBIAS, VCM and its driver, VW0 buffers, enable, wake-up timer, precharge |
+| vcmdrv | `circuits/vcmdrv.spice` | VCM driver, a flipped voltage follower with a DC error amplifier |
+| outamp | `circuits/outamp.spice` | unity-gain two-stage amplifier from node B to OUT |
+| testmode | `circuits/testmode.spice` | limiter, MRC5 and start-up kick |
+| slicer | `circuits/slicer.spice` | AC-coupled self-biased slicer with hysteresis, output on VDDL |
+| lvlshift | `circuits/lvlshift.spice` | EN and TEST down-shift to VDDL |
+| fcount | `rtl/fcount.sv`, `circuits/fcount_a.spice` | period counter, run in ngspice through d_cosim and Icarus |
+| bpf | `circuits/bpf.spice` | the analog top with Cs, C (cap_cmim) and R (rppd) and estimated wire loads |
+
+## Ports
+
+| port | domain | use |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | analog supply |
+| VDDL | 1.2 V | slicer output stage, down-shifters and counter |
+| IN | analog | input, AC-coupled by Cs; source impedance at most 100 Ohm; driven or AC-grounded in test mode |
+| OUT | analog | band-pass output at the VCM level |
+| VA, VB | analog | MRC gates: VA 3.0 V, VB 1.8 to 2.95 V tunes f0 |
+| IBIAS | analog | 10 uA reference current drawn from VDD |
+| EN, TEST | 3.3 V logic | enable and production test mode |
+| OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted EN and TEST, to the counter |
+| CLK, RST_N | VDDL logic | 10 MHz counter clock and reset |
+| CODE[9:0], VALID | VDDL logic | CLK cycles in 8 oscillation periods, code ready |
+
+## Results
+
+All figures below come from one `signoff run signoff/bpf.toml --only spec` of 2026-12-23 on the
+schematic (no layout is drawn yet), with estimated wire loads. The VB search sets f0 = 500 kHz
+for the rows at 500 kHz. Rows not shown (the model, the counter's bench and flow, the layout
+rules) are not built yet and stand in `signoff/pending`, as does every missed row.
+
+| row | specification | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| f0_low | at most 250 kHz | 95.6 | 98.6 | 84.5 | met |
+| f0_high | at least 1000 kHz | 1397 | 2139 | 798 | missed at ff_hot |
+| q_500k | 3.5 to 6.5 | 4.98 | 4.23 | 5.96 | met |
+| thd_500k | at most -40 dBc | -29.2 | -15.2 | -17.6 | missed |
+| wakeup | at most 25 us | 8 | 4 | 8 | met |
+| idd_enabled | at most 700 uA | 646 | - | - | met |
+| idd_powerdown | at most 1 uA | 0.00734 | 0.00601 | 0.0108 | met |
+| test_code | at most 5 % | 2.40 | - | - | no code at ss_cold and ff_hot |
+| function_tt | -1.5 to 0.5 dB | -0.961 | - | - | met |
+| function_corners | -2 to 1 dB | 0.642 | 0.891 | 0.437 | met |
+| stability | at most 2 mV | 0.232 | 0.205 | 0.274 | met |
+| loops | at most 20 % | 11.5 | 13 | 13.6 | met |
+| cdba_rin | at most 1590 Ohm | 11.7 | 36.8 | 9.29 | met |
+| noise | at most 100 uVrms (stretch) | 246 | 349 | 167 | missed (stretch) |
+
+| mismatch row, 10 samples at tt | specification | least | greatest | status |
+|---|---|---|---|---|
+| q_500k_mismatch | 3.5 to 6.5 | 4.26 | 6.98 | missed |
+| thd_500k_mismatch | at most -40 dBc | -29.7 | -17.1 | missed |
+| test_code_mismatch | at most 5 % | 0.0314 | 10.6 | missed |
+| f0_low_mismatch | at most 250 kHz | 69.6 | 128 | 3 samples unmeasured |
+
+The test mode at tt counted CODE = 164 against an AC f0 of 501 kHz. With VB set for 500 kHz at tt,
+VB is 2.74 V, and the planted fault `mrc2_orientation` (a negative inductor) drives the
+transient gain to -101 dB, which fails `function_tt` as it must (whole signoff run of 2026-12-23).
+
+
+## Tools and set-up
+
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice 45,
+Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only `SIGNOFF PASS` on the last line of
+`signoff run signoff/bpf.toml` is signed off. While rows of `signoff/pending` remain, the run ends
+with `SIGNOFF OPEN`, and every row it lists is unmet or not built yet.
+
+On a fresh machine these two commands do the set-up and the work:
+
+```
+make demo     # installs what is missing, builds the counter and runs the filter at tt, printing its figures
+make check    # installs, builds, runs the Python tests and the whole signoff run
+```
+
+`make check` is the test command that CI runs (`.ci/run`). Python packages are numpy and pytest.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block |
+| `rtl/` | the counter |
+| `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture, the VB search and the counter |
+| `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`) |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | Python tests, their cases, and the planted fault in `tests/faults/` |
+| `doc/` | design review and design notes |
