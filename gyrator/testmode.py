@@ -15,6 +15,10 @@ BLOCKS = ["mrc", "wbuf", "cdba", "gyrator_core", "bias", "outamp", "vcmdrv", "te
 F_CLK = 10e6
 PERIODS = 8
 
+# A band edge can fall outside the sweep during the VB bisection; the search then keeps the
+# previous value, as the deck benches' may_fail allows
+EXPECTED_FAILURE = re.compile(r"\s*Error: measure\s+f_edge_(lo|hi)\s")
+
 
 def spiceinit(folder):
     """One thread a run, and the kit's compiled device models."""
@@ -38,8 +42,10 @@ def run(folder, name, text):
     print(f"testmode: running {deck.name}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise MeasureError(f"ngspice failed on {deck.name}; see {name}.log")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*Error", line) and not EXPECTED_FAILURE.match(line)]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {deck.name}: {errors[:1]}; see {name}.log")
     return result.stdout
 
 

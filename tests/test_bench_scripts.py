@@ -74,3 +74,14 @@ def test_final_code_fails_on_a_garbled_file(tmp_path):
     path.write_text("time v(code0)\n0 zz\n")
     with pytest.raises(MeasureError):
         testmode.final_code(str(path), 1.2)
+
+
+@pytest.mark.parametrize("line, expected", [
+    ("Error: measure  f_edge_hi  when(WHEN) : out of interval", True),
+    ("Error: measure  f_edge_lo  when(WHEN) : out of interval", True),
+    ("Error: measure  g_peak  max : out of interval", False),
+    ('Error: RHS "sqrt(f_edge_lo*f_edge_hi)" invalid', False),
+    ("Error: Transient op failed, timestep too small", False),
+])
+def test_only_band_edge_measures_may_fail(line, expected):
+    assert bool(testmode.EXPECTED_FAILURE.match(line)) is expected
