@@ -61,3 +61,15 @@ ENL and TESTL, and only single-transient benches (test mode, power-down) instant
 The test-mode bench is a short script that runs the VB search and the counter in two decks.
 signoff rewrites `$ROOT` only in decks and the files they include, so `fcount_a` is included and
 not listed as a cell.
+
+## f0_high at ff_hot, and the test mode at ss_cold (open)
+
+At ff_hot the highest f0 is 798 kHz, because VCM is 0.606 of VDD and at 3.6 V the CDBA inputs
+sit near 1.58 V, which takes overdrive from the VA-gated MRC devices. Raising K by 29% (MRC
+devices 4.5 um wide) gave 1040 kHz at ff_hot, but the peak gain at ss_cold rose to +1.17 dB,
+past the specification's 1 dB, so the change was not kept. A VCM that does not follow VDD is the
+next attempt.
+
+At ss_cold the test-mode oscillation decays after the kick; with K raised 29% it decays faster,
+so the loop gain of MRC5 is not what is missing there. The limiter and the MRC5 gate switches at
+3.0 V and -20 C are the next place to look.
