@@ -1,5 +1,9 @@
 * set VB for f0 = 500 kHz: bisection on the centre of the -3 dB band of OUT, which,
 * unlike the zero-phase frequency, no far-off phase crossing can mislead
+* a sweep with no -3 dB band counts as f0 below 500 kHz; these const-plot values stand in
+* only while a band edge is missing, and no figure is taken from them
+let f_edge_lo = 1
+let f_edge_hi = 1
 let vb_lo = 2.0
 let vb_hi = 2.9
 let step = 0
