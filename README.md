@@ -92,7 +92,7 @@ rules) are not built yet and stand in `signoff/pending`, as does every missed ro
 
 The test mode at tt counted CODE = 164 against an AC f0 of 501 kHz. With VB set for 500 kHz at tt,
 VB is 2.74 V, and the planted fault `mrc2_orientation` (a negative inductor) drives the
-transient gain to -101 dB, which fails `function_tt` as it must (whole signoff run of 2026-12-23).
+transient gain to -107.5 dB, which fails `function_tt` as it must (`signoff run --only faults` of 2026-12-23).
 
 
 ## Tools and set-up

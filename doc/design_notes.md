@@ -73,3 +73,13 @@ next attempt.
 At ss_cold the test-mode oscillation decays after the kick; with K raised 29% it decays faster,
 so the loop gain of MRC5 is not what is missing there. The limiter and the MRC5 gate switches at
 3.0 V and -20 C are the next place to look.
+
+## The VB search and the planted fault
+
+The first VB search bisected on the frequency where the phase of OUT crosses zero. At ss_cold
+that crossing sat near 1.6 MHz for every VB, far from the resonance at 561 kHz, so the search
+ran off and the operating point later failed. The search now bisects on the centre of the -3 dB
+band. With the planted negative-inductor fault there is no band at all, and the search stopped
+with an error, which signoff counts as a crash and not as a catch. A sweep with no band now
+counts as f0 below 500 kHz during the search only; the fault is caught again by function_tt at
+-107.5 dB (`signoff run --only faults` of 2026-12-23).
