@@ -213,6 +213,15 @@ def run_code(args):
     return {"code_error_pct": measure.worst(errors, key=max)}
 
 
+def transient(commands, name, summary):
+    """A subcommand on a transient record, analysed over whole periods of one frequency."""
+    command = commands.add_parser(name, help=summary)
+    command.add_argument("file")
+    command.add_argument("--f", type=float, required=True, help="frequency analysed, Hz")
+    command.add_argument("--periods", type=int, required=True, help="whole periods of f at the end of the record")
+    return command
+
+
 def parser():
     main = argparse.ArgumentParser(
         prog="python3 -m gyrator.post",
@@ -229,27 +238,18 @@ def parser():
     names.add_argument("--f0-name", metavar="NAME", help="print f0 in kHz alone, under NAME (f0_low_khz)")
     ac.set_defaults(run=run_ac, usage=ac.format_usage())
 
-    thd = commands.add_parser("thd", help="THD of a transient tone, in dBc")
-    thd.add_argument("file")
-    thd.add_argument("--f", type=float, required=True, help="fundamental, Hz")
-    thd.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+    thd = transient(commands, "thd", "THD of a transient tone, in dBc")
     thd.add_argument("--node", help="waveform (default: the only vector)")
     thd.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted (default 9)")
     thd.add_argument("--name", default="thd_dbc", help="figure name (default thd_dbc)")
     thd.set_defaults(run=run_thd, usage=thd.format_usage())
 
-    tone = commands.add_parser("tone", help="amplitude of one tone, in mV")
-    tone.add_argument("file")
-    tone.add_argument("--f", type=float, required=True, help="tone, Hz")
-    tone.add_argument("--periods", type=int, required=True, help="whole periods of f at the end of the record")
+    tone = transient(commands, "tone", "amplitude of one tone, in mV")
     tone.add_argument("--node", required=True, metavar="NAME")
     tone.add_argument("--name", required=True, help="figure name")
     tone.set_defaults(run=run_tone, usage=tone.format_usage())
 
-    gain = commands.add_parser("gain", help="transient gain at one frequency, in dB")
-    gain.add_argument("file")
-    gain.add_argument("--f", type=float, required=True, help="tone, Hz")
-    gain.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+    gain = transient(commands, "gain", "transient gain at one frequency, in dB")
     gain.add_argument("--in", dest="input", required=True, metavar="NAME")
     gain.add_argument("--out", dest="output", required=True, metavar="NAME")
     gain.set_defaults(run=run_gain, usage=gain.format_usage())

@@ -15,8 +15,8 @@ BLOCKS = ["mrc", "wbuf", "cdba", "gyrator_core", "bias", "outamp", "vcmdrv", "te
 F_CLK = 10e6
 PERIODS = 8
 
-# A band edge can fall outside the sweep during the VB bisection; the search then keeps the
-# previous value, as the deck benches' may_fail allows
+# A band edge can fall outside the sweep during the VB bisection; the search then counts that
+# sweep as f0 below 500 kHz, as benches/common/vbsearch.inc sets out and may_fail allows
 EXPECTED_FAILURE = re.compile(r"\s*Error: measure\s+f_edge_(lo|hi)\s")
 
 

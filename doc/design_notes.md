@@ -83,3 +83,12 @@ band. With the planted negative-inductor fault there is no band at all, and the 
 with an error, which signoff counts as a crash and not as a catch. A sweep with no band now
 counts as f0 below 500 kHz during the search only; the fault is caught again by function_tt at
 -107.5 dB (`signoff run --only faults` of 2026-12-23).
+
+## Operating points that did not converge
+
+At ss_cold, and in one mismatch sample, the operating point failed once VB stepped near 1.95 V:
+gmin and source stepping both failed, and the transient fallback stopped with "timestep too
+small". The disabled slicer and the counter-facing nodes have no DC path in that state. Every
+simulation now runs with the ngspice option `rshunt=1e12`, a 1 TOhm shunt from each node to
+ground, which carries picoamperes and changes no figure at the third digit; the runs converged
+after that.
