@@ -90,5 +90,5 @@ At ss_cold, and in one mismatch sample, the operating point failed once VB stepp
 gmin and source stepping both failed, and the transient fallback stopped with "timestep too
 small". The disabled slicer and the counter-facing nodes have no DC path in that state. Every
 simulation now runs with the ngspice option `rshunt=1e12`, a 1 TOhm shunt from each node to
-ground, which carries picoamperes and changes no figure at the third digit; the runs converged
-after that.
+ground, which carries picoamperes; the runs converged after that. Its effect on the figures was
+not measured on its own, because the VB search changed in the same step.
