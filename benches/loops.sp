@@ -3,27 +3,27 @@ Step response of every local feedback loop with its real load
 Vddl vddl 0 {vddl}
 
 * VCM driver: 20 mV reference step at 5 us, loaded by R to node B and 10 pF of gates and wiring
-Vref refs 0 dc 2.0 pwl(0 2.0 5u 2.0 5.01u 2.02)
+Vref refs 0 dc 1.75 pwl(0 1.75 5u 1.75 5.01u 1.77)
 Rref refs ref 10k
 XVD ref vcmx en vbn vdd 0 vcmdrv
 RVL vcmx nbx 6.8k
-VBX nbx 0 2.0
+VBX nbx 0 1.75
 CVL vcmx 0 10p
 
 * w buffer of CDBA1: 20 mV input step at 5 us, loaded by MRC2 and MRC4 into two CDBAs
-Vz zs 0 dc 2.0 pwl(0 2.0 5u 2.0 5.01u 2.02)
+Vz zs 0 dc 1.75 pwl(0 1.75 5u 1.75 5.01u 1.77)
 Rz zs z 1k
-XW z wx vbn vbp en vdd 0 wbuf ratio=8
+XW z wx vbn vbp en vdd 0 wbuf ratio=12
 XM2 wx vw0b pa na va vb 0 mrc
-XL2 pa na za wa vw0b vnc vpc vbn vbp en vdd 0 cdba ratio=6
-Vza za 0 2.0
+XL2 pa na za wa vw0b vnc vpc vbn vbp en vdd 0 cdba ratio=8
+Vza za 0 1.75
 XM4 wx vw0 nb pb va vb 0 mrc
-XL4 pb nb zb wb vw0 vnc vpc vbn vbp en vdd 0 cdba ratio=6
-Vzb zb 0 2.0
+XL4 pb nb zb wb vw0 vnc vpc vbn vbp en vdd 0 cdba ratio=8
+Vzb zb 0 1.75
 CWX wx 0 20f
 
 * OUT amplifier: 20 mV step at 5 us, loaded by the readout's 5 pF and the slicer
-Vo os 0 dc 2.0 pwl(0 2.0 5u 2.0 5.01u 2.02)
+Vo os 0 dc 1.75 pwl(0 1.75 5u 1.75 5.01u 1.77)
 Ro os ob 1k
 XO ob outx en vbn vdd 0 outamp
 CO outx 0 5p
@@ -33,12 +33,12 @@ XS outx en en oscx vddl vdd 0 slicer
 * with MRC1 and MRC3 on the inputs as in the core
 Ip1 0 p1 pwl(0 0 5u 0 5.01u 5u)
 Ip2 0 p2 pwl(0 60u 5u 60u 5.01u 65u)
-XD1 p1 n1 z1 w1 vw0 vnc vpc vbn vbp en vdd 0 cdba ratio=8
-XD2 p2 n2 z2 w2 vw0 vnc vpc vbn vbp en vdd 0 cdba ratio=8
+XD1 p1 n1 z1 w1 vw0 vnc vpc vbn vbp en vdd 0 cdba ratio=12
+XD2 p2 n2 z2 w2 vw0 vnc vpc vbn vbp en vdd 0 cdba ratio=12
 XM11 vw0 vw0 n1 p1 va vb 0 mrc
 XM12 vw0 vw0 n2 p2 va vb 0 mrc
-Vz1 z1 0 2.0
-Vz2 z2 0 2.0
+Vz1 z1 0 1.75
+Vz2 z2 0 1.75
 .control
 alter vvb dc = 2.74
 tran 1n 8u 0 1n

@@ -1,5 +1,5 @@
 * Bias, references, enable and precharge
-.subckt bias ibias en a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss
+.subckt bias ibias en va a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss
 * enable inverter
 XIP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XIN enb en vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
@@ -23,10 +23,35 @@ XNC vpc vbn vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XDD vpc vpc vdd vdd sg13_hv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XOD vpc en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* VCM reference, 0.606 of VDD from rhigh, switched off with EN
-XSD vtop enb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XRH1 vtop vref vss rhigh w=0.5u l=95u b=0
-XRH2 vref vss vss rhigh w=0.5u l=146u b=0
+* X reference, 0.35 VA from 20 equal rhigh units (7 below the tap, 13 above), about 2.2 uA
+* from VA and off when disabled; X no longer follows VDD, so the MRCs keep their triode
+* margin at every corner
+XSD vat enb va vdd sg13_hv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XRX1 vat xt1 vss rhigh w=0.5u l=25u b=0
+XRX2 xt1 xt2 vss rhigh w=0.5u l=25u b=0
+XRX3 xt2 xt3 vss rhigh w=0.5u l=25u b=0
+XRX4 xt3 xt4 vss rhigh w=0.5u l=25u b=0
+XRX5 xt4 xt5 vss rhigh w=0.5u l=25u b=0
+XRX6 xt5 xt6 vss rhigh w=0.5u l=25u b=0
+XRX7 xt6 xt7 vss rhigh w=0.5u l=25u b=0
+XRX8 xt7 xt8 vss rhigh w=0.5u l=25u b=0
+XRX9 xt8 xt9 vss rhigh w=0.5u l=25u b=0
+XRX10 xt9 xt10 vss rhigh w=0.5u l=25u b=0
+XRX11 xt10 xt11 vss rhigh w=0.5u l=25u b=0
+XRX12 xt11 xt12 vss rhigh w=0.5u l=25u b=0
+XRX13 xt12 xref vss rhigh w=0.5u l=25u b=0
+XRX14 xref xb1 vss rhigh w=0.5u l=25u b=0
+XRX15 xb1 xb2 vss rhigh w=0.5u l=25u b=0
+XRX16 xb2 xb3 vss rhigh w=0.5u l=25u b=0
+XRX17 xb3 xb4 vss rhigh w=0.5u l=25u b=0
+XRX18 xb4 xb5 vss rhigh w=0.5u l=25u b=0
+XRX19 xb5 xb6 vss rhigh w=0.5u l=25u b=0
+XRX20 xb6 vss vss rhigh w=0.5u l=25u b=0
+XCX xref vss cap_cmim w=25.8u l=25.8u
+* up-shift by one replica Vsg, the same device and current as each wbuf's level replica,
+* so every buffer fed from VCM puts VW0 back on X
+XPX vss xref vref vref sg13_hv_pmos w=10u l=0.5u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XPXI vref vbp vdd vdd sg13_hv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XCR vref vss cap_cmim w=25.8u l=25.8u
 XVD vref vcm en vbn vdd vss vcmdrv
 

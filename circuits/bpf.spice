@@ -3,29 +3,31 @@
 * series resonator: Cs from IN to A, the gyrator inductor from A to B, R from B to VCM
 XCS1 a in cap_cmim w=57.7u l=57.7u
 XCS2 a in cap_cmim w=57.7u l=57.7u
-XR b vcm vss rppd w=2u l=52.2u b=0
-* integrating capacitor C on node C
-XCC1 c vss cap_cmim w=57.7u l=57.7u
-XCC2 c vss cap_cmim w=57.7u l=57.7u
+XR b vcm vss rppd w=2u l=56u b=0
+* integrating capacitor C on node C, with Rz in series: its zero gives a phase lead that
+* cancels part of the loop lag of the CDBAs and w buffers, which acts as negative loss
+XRZ c cz vss rppd w=2u l=5.4u b=0
+XCC1 cz vss cap_cmim w=57.7u l=57.7u
+XCC2 cz vss cap_cmim w=57.7u l=57.7u
 
 * gyrator: CDBA1 with MRC1 and MRC3 is the core; MRC2 and MRC1 face opposite ways
 XG p1 n1 c w1 w2 w3 va vb vw0 vnc vpc vbn vbp en vdd vss gyrator_core
 * MRC2: its VA current from w1 enters p2, so node A takes +g vC
 XM2 w1 vw0b p2 n2 va vb vss mrc
-XC2 p2 n2 a w2 vw0b vnc vpc vbn vbp en vdd vss cdba ratio=6
+XC2 p2 n2 a w2 vw0b vnc vpc vbn vbp en vdd vss cdba ratio=8
 * MRC4: its VA current from w1 enters n3, so node B takes -g vC; w3 matches w2 so
 * that MRC1 and MRC3 see equal buffer gains, which set the peak gain
 XM4 w1 vw0 n3 p3 va vb vss mrc
-XC3 p3 n3 b w3 vw0 vnc vpc vbn vbp en vdd vss cdba ratio=6
+XC3 p3 n3 b w3 vw0 vnc vpc vbn vbp en vdd vss cdba ratio=8
 
 * bias, references, precharge
-XB ibias en a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss bias
+XB ibias en va a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss bias
 * OUT copies node B
 XO b out en vbn vdd vss outamp
 * production test path; osc, enl and testl feed the counter, which runs in co-simulation
 XT test en rdy c w1 vw0 p1 n1 va vb vbp vdd vss testmode
-XLE en enl vddl vss lvlshift
-XLT test testl vddl vss lvlshift
+XLE en enl vdd vddl vss lvlshift
+XLT test testl vdd vddl vss lvlshift
 XS out en test osc vddl vdd vss slicer
 
 * estimated wire loads, 20 fF per signal net of the resonator and 10 fF per CDBA input

@@ -5,5 +5,5 @@ XM1 a_sense vw0 n p va vb vss mrc
 * MRC3 senses w3 (node B); its VA current enters p, the double-mirror path, so z takes +g vB
 XM3 b_sense vw0 p n va vb vss mrc
 * CDBA1, w1 drives MRC2, MRC4 and the test-mode limiter
-XC1 p n z w vw0 vnc vpc vbn vbp en vdd vss cdba ratio=8
+XC1 p n z w vw0 vnc vpc vbn vbp en vdd vss cdba ratio=12
 .ends gyrator_core

@@ -4,10 +4,10 @@
 XIP testb test vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XIN testb test vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
-* limiter: PMOS pair, 10 uA tail into 12 kOhm loads clips w1 - VW0 at +-120 mV on both half-cycles;
-* a +-60 mV clip left the small-signal gain below 1 and the oscillation died away
-XTS tail testb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XTB tail0 vbp tail vdd sg13_hv_pmos w=8u l=4u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+* limiter: PMOS pair, 20 uA tail into 12 kOhm loads clips w1 - VW0 on both half-cycles; the MRC5
+* inputs load it more than the resistors do, so its tail current sets the loop gain r
+XTS tail testb vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XTB tail0 vbp tail vdd sg13_hv_pmos w=16u l=4u as=7.68p ad=7.68p ps=32.96u pd=32.96u
 XLA lim_n w1 tail0 tail0 sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XLB lim_p vw0 tail0 tail0 sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * loads return to VW0, so the limiter's outputs sit 60 mV above the CDBA inputs

@@ -1,25 +1,42 @@
 * Class-AB level-shifting buffer with local feedback
-.subckt wbuf in out vbn vbp en vdd vss ratio=4
-* error amplifier: NMOS pair at 10 uA; in and u sit near 2 V, so the tail keeps 0.6 V or more
-XA1 da in tail vss sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XA2 g u tail vss sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+.subckt wbuf in out vbn vbp en vdd vss ratio=12
+* error amplifier: NMOS pair at 10 uA; in and u sit near VCM, so the tail keeps 0.6 V or more
+XA1 da u tail vss sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XA2 gp in tail vss sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XAT tail vbn vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XAL1 da da vdd vdd sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XAL2 g da vdd vdd sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XAL2 gp da vdd vdd sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * level replica: PMOS follower at a constant 5 uA with its bulk on its source, so the loop
 * holds out exactly one Vsg below in, free of body effect and load
 XPS vss out u u sg13_hv_pmos w=10u l=0.5u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XPI u vbp vdd vdd sg13_hv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
-* output stage: translinear loop Vgs(XN1) + Vsg(XP1) = Vgs(XN2) + Vsg(XP2) idles the pair
-* at ratio x 5 uA; it pushes or pulls several times that
-XN1 vdd g s1 vss sg13_hv_nmos w=5u l=0.5u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XP1 gp gp s1 s1 sg13_hv_pmos w=10u l=0.5u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XN3 gp vbn vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XN2 vdd g out vss sg13_hv_nmos w={5u*ratio} l=0.5u as={2.4p*ratio} ad={2.4p*ratio} ps={10u*ratio} pd={10u*ratio}
-XP2 vss gp out out sg13_hv_pmos w={10u*ratio} l=0.5u as={4.8p*ratio} ad={4.8p*ratio} ps={20u*ratio} pd={20u*ratio}
+* class-AB bias stacks, 2.5 uA each, replicas of the output devices and the floating pair
+XRP1 sp sp vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+XRP2 vfp vfp sp vdd sg13_hv_pmos w=2.5u l=0.5u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+XRPI vfp vbn vss vss sg13_hv_nmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XRNI vfn vbp vdd vdd sg13_hv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XRN2 vfn vfn sn vss sg13_hv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XRN1 sn sn vss vss sg13_hv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* pull the PMOS gate to VDD when disabled so that no path through the output pair remains
-XP4 gp en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* floating class-AB control between the output gates, 2.5 uA in each device at rest
+XFP gn vfp gp vdd sg13_hv_pmos w=2.5u l=0.5u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+XFN gp vfn gn vss sg13_hv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XFI gp vbp vdd vdd sg13_hv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XFS gn vbn vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* common-source output pair idling at ratio x 2.5 uA; it reaches 0.3 V of either rail
+XMP out gp vdd vdd sg13_hv_pmos w={2.5u*ratio} l=0.5u as={1.2p*ratio} ad={1.2p*ratio} ps={5u*ratio} pd={5u*ratio}
+XMN out gn vss vss sg13_hv_nmos w={1u*ratio} l=0.5u as={0.48p*ratio} ad={0.48p*ratio} ps={2u*ratio} pd={2u*ratio}
+
+* Miller compensation onto both output gates
+XCP out gp cap_cmim w=7u l=7u
+XCN out gn cap_cmim w=7u l=7u
+
+* disabled: both output devices off, so no path through the pair remains
+XIP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XIN enb en vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XOP gp en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XON gn enb vss vss sg13_hv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 .ends wbuf

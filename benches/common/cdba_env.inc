@@ -4,7 +4,7 @@ Ven en 0 {vdd}
 Vva va 0 {va}
 Vvb vb 0 2.74
 Iref vdd ibias 10u
-XB ibias en pa0 pb0 pc0 vcm vw0 vw0b vnc vpc vbn vbp rdy vdd 0 bias
+XB ibias en va pa0 pb0 pc0 vcm vw0 vw0b vnc vpc vbn vbp rdy vdd 0 bias
 Cpa pa0 0 10p
 Cpb pb0 0 10p
 Cpc pc0 0 10p
