@@ -4,7 +4,7 @@ TT_BENCHES := tuning ac500 function thd wakeup supply powerdown loops cdba testm
 
 .PHONY: all setup demo test signoff check clean
 
-all: logic
+all: logic gds
 
 setup:
 	bash .ci/install
@@ -27,3 +27,5 @@ clean:
 	rm -rf build
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/records.mk

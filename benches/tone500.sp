@@ -7,6 +7,11 @@ Ven en 0 {vdd}
 Vtest test 0 0
 .control
 .include common/vbsearch.inc
+* small-signal gain at 500 kHz at the same VB, for the compression figure
+ac lin 1 500k 500k
+set wr_singlescale
+set wr_vecnames
+wrdata tone500_ac.txt v(out) v(in)
 * settle 15 periods past the ring-up, then keep 10 periods for the spectrum
 tran 10n 50u 0 10n
 set wr_singlescale

@@ -17,6 +17,15 @@ set vb_top = $&vb_top
 
 * low end: f0 at the top of the VB range
 alter vvb dc = $vb_top
+
+* worst DC offset of the w nodes from X there, where g is smallest
+op
+let offsets = vector(3)
+let offsets[0] = abs(v(x1.w1) - v(x1.vw0))
+let offsets[1] = abs(v(x1.w2) - v(x1.vw0))
+let offsets[2] = abs(v(x1.w3) - v(x1.vw0))
+let w_offset = vecmax(offsets)*1000
+echo "w_offset_mv = $&w_offset"
 ac dec 60 5k 5meg
 .include common/center.inc
 let f0_low = f_center/1000

@@ -30,15 +30,14 @@ XLE en enl vdd vddl vss lvlshift
 XLT test testl vdd vddl vss lvlshift
 XS out en test osc vddl vdd vss slicer
 
-* estimated wire loads, 20 fF per signal net of the resonator and 10 fF per CDBA input
+* estimated wire loads outside the drawn core, 20 fF per signal net of the resonator and 10 fF
+* per CDBA input
 CWA a vss 20f
 CWB b vss 20f
 CWC c vss 20f
 CW1 w1 vss 20f
 CW2 w2 vss 20f
 CW3 w3 vss 20f
-CWP1 p1 vss 10f
-CWN1 n1 vss 10f
 CWP2 p2 vss 10f
 CWN2 n2 vss 10f
 CWP3 p3 vss 10f

@@ -195,7 +195,14 @@ def run_tone(args):
 def run_gain(args):
     record = read_sweep(args.file, "time")
     vin, vout = real_vector(record, args.input), real_vector(record, args.output)
-    return {"gain_db": measure.gain_db(record.scale, vin, vout, args.f, args.periods)}
+    figures = {"gain_db": measure.gain_db(record.scale, vin, vout, args.f, args.periods)}
+    if args.ac:
+        frequency, h = ac_response(args.ac, args.output, args.input)
+        nearest = int(np.argmin(np.abs(frequency - args.f)))
+        if abs(frequency[nearest] - args.f) > 1e-6 * args.f:
+            raise MeasureError(f"{args.ac} has no point at {args.f:g} Hz")
+        figures["compression_db"] = 20 * np.log10(abs(h[nearest])) - figures["gain_db"]
+    return figures
 
 
 def run_wakeup(args):
@@ -252,6 +259,7 @@ def parser():
     gain = transient(commands, "gain", "transient gain at one frequency, in dB")
     gain.add_argument("--in", dest="input", required=True, metavar="NAME")
     gain.add_argument("--out", dest="output", required=True, metavar="NAME")
+    gain.add_argument("--ac", metavar="FILE", help="AC record at the same VB; adds compression_db, the AC gain at f less the transient gain")
     gain.set_defaults(run=run_gain, usage=gain.format_usage())
 
     wakeup = commands.add_parser("wakeup", help="time from enable until the tone stays within tolerance")

@@ -85,3 +85,39 @@ def test_final_code_fails_on_a_garbled_file(tmp_path):
 ])
 def test_only_band_edge_measures_may_fail(line, expected):
     assert bool(testmode.EXPECTED_FAILURE.match(line)) is expected
+
+
+def gain_records(tmp_path, ac_gain):
+    f = 500e3
+    t = np.linspace(0, 10 / f, 10 * 200 + 1)
+    vin = 1.65 + 0.1 * np.sin(2 * np.pi * f * t)
+    vout = 1.75 + 0.1 * np.sin(2 * np.pi * f * t)
+    write_wrdata(tmp_path / "tone.txt", ["time", "v(out)", "v(in)"], np.column_stack([t, vout, vin]))
+    write_wrdata(tmp_path / "ac.txt", ["frequency", "v(out)", "v(out)", "v(in)", "v(in)"],
+                 [[f, ac_gain, 0.0, 1.0, 0.0]])
+
+
+def test_compression_is_ac_gain_less_transient_gain(tmp_path):
+    gain_records(tmp_path, 2.0)
+    result, figures = post("gain", "tone.txt", "--f", 500e3, "--periods", 10, "--in", "v(in)", "--out", "v(out)",
+                           "--ac", "ac.txt", signoff_dir=tmp_path)
+    report(f"compression {figures.get('compression_db')} dB for an AC gain of 2 and a transient gain of 1")
+    assert result.returncode == 0
+    assert abs(figures["gain_db"]) < 0.01
+    assert abs(figures["compression_db"] - 6.0206) < 0.01
+
+
+def test_compression_fails_without_the_ac_point(tmp_path):
+    gain_records(tmp_path, 2.0)
+    write_wrdata(tmp_path / "ac.txt", ["frequency", "v(out)", "v(out)", "v(in)", "v(in)"],
+                 [[400e3, 2.0, 0.0, 1.0, 0.0]])
+    result, figures = post("gain", "tone.txt", "--f", 500e3, "--periods", 10, "--in", "v(in)", "--out", "v(out)",
+                           "--ac", "ac.txt", signoff_dir=tmp_path)
+    assert result.returncode != 0 and not figures
+
+
+def test_compression_fails_on_a_missing_ac_file(tmp_path):
+    gain_records(tmp_path, 2.0)
+    result, figures = post("gain", "tone.txt", "--f", 500e3, "--periods", 10, "--in", "v(in)", "--out", "v(out)",
+                           "--ac", "missing.txt", signoff_dir=tmp_path)
+    assert result.returncode != 0 and not figures
