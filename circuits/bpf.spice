@@ -10,14 +10,21 @@ XRZ c cz vss rppd w=2u l=5.4u b=0
 XCC1 cz vss cap_cmim w=57.7u l=57.7u
 XCC2 cz vss cap_cmim w=57.7u l=57.7u
 
+* MRC gate VB scaled by 72/73, so that at vb_max the gates sit 90 mV below VA and g stays near
+* 10 uS; closer to VA the MRCs' common current through a path mismatch can cancel g in a sample
+XRVT vb vbi vss rppd w=1u l=10u b=0
+XRVB vbi vbb vss rppd w=1u l=720u b=0
+XSVB vbb en vss vss sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XCVB vbi vss cap_cmim w=25.8u l=25.8u
+
 * gyrator: CDBA1 with MRC1 and MRC3 is the core; MRC2 and MRC1 face opposite ways
-XG p1 n1 c w1 w2 w3 va vb vw0 vnc vpc vbn vbp en vdd vss gyrator_core
+XG p1 n1 c w1 w2 w3 va vbi vw0 vnc vpc vbn vbp en vdd vss gyrator_core
 * MRC2: its VA current from w1 enters p2, so node A takes +g vC
-XM2 w1 vw0b p2 n2 va vb vss mrc
+XM2 w1 vw0b p2 n2 va vbi vss mrc
 XC2 p2 n2 a w2 vw0b vnc vpc vbn vbp en vdd vss cdba ratio=8
 * MRC4: its VA current from w1 enters n3, so node B takes -g vC; w3 matches w2 so
 * that MRC1 and MRC3 see equal buffer gains, which set the peak gain
-XM4 w1 vw0 n3 p3 va vb vss mrc
+XM4 w1 vw0 n3 p3 va vbi vss mrc
 XC3 p3 n3 b w3 vw0 vnc vpc vbn vbp en vdd vss cdba ratio=8
 
 * bias, references, precharge
@@ -25,7 +32,7 @@ XB ibias en va a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss bias
 * OUT copies node B
 XO b out en vbn vdd vss outamp
 * production test path; osc, enl and testl feed the counter, which runs in co-simulation
-XT test en rdy c w1 vw0 p1 n1 va vb vbp vdd vss testmode
+XT test en rdy c w1 vw0 p1 n1 va vbi vbp vdd vss testmode
 XLE en enl vdd vddl vss lvlshift
 XLT test testl vdd vddl vss lvlshift
 XS out en test osc vddl vdd vss slicer
