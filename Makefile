@@ -19,6 +19,7 @@ test: all
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/gyrator_core.toml
 	signoff run signoff/bpf.toml
 
 check: test signoff
