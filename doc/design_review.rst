@@ -151,3 +151,87 @@ Cases from the second review
      - IN has a maximum source impedance of 100 Ohm (1.5% of R), and every bench drives IN through
        100 Ohm. In test mode IN must be driven or AC-grounded; the test-mode bench holds it.
      - Every bench through ``benches/common/fixture.inc`` and ``gyrator/testmode.py``.
+
+Findings on the first transistor cut
+------------------------------------
+
+DR-15 and DR-16 were measured on the first cut. DR-17 to DR-20 come from a reading of the revised
+plan by hand analysis. Figures below are from the whole ``signoff run`` of the second cut unless a
+bench is named, and say whether they come from the schematic or the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-15
+     - X followed VDD through VCM (1.0 V at ss_cold, 1.6 V at ff_hot), so the VB-gated MRC
+       devices left triode and the buffers clipped; transient gain -6.9 and -5.6 dB at 200 mVpp.
+     - blocks function_corners and thd_500k
+     - X is 0.35 VA from a matched rhigh divider on VA, switched off with EN, and VCM is X plus one
+       replica Vsg, so VW0 lands on X at every corner (1.050 to 1.051 V).
+     - ``function`` at every corner, which now holds the transient gain and prints
+       ``compression_db``; ``thd`` (pending); the level table in the design notes; the crossing
+       runs in ``doc/crossings.md``.
+   * - DR-16
+     - The w buffers' PMOS pull-down follower clipped w2 at 0.85 V at ss_cold; the NMOS pull-up
+       needed its gate near 2.9 V at 3.0 V and -20 C.
+     - blocks function_corners and thd_500k
+     - ``wbuf`` has a common-source class-AB output pair with a floating class-AB control inside
+       its local loop. w1 swings 0.51 to 1.56 V at ff_hot.
+     - ``cdba`` (``w1_zout_ohm`` 15 to 37 Ohm, ``ripple_2f_mv`` 0.5 to 0.7 mV), ``loops``
+       (wbuf step), ``function`` and ``thd`` at every corner.
+   * - DR-17
+     - Passives move Q by 0.83 and 1.22, which leaves little room for a shift of the active loss.
+     - blocks q_500k at ss_cold and ff_hot
+     - Rz (about 700 Ohm) in series with C cancels about half of the loop lag, and R was set so that
+       Q is near 4.7 at tt.
+     - ``ac500`` at every corner (Q 3.78 to 5.89 on the schematic).
+   * - DR-18
+     - One-sided MRC drive puts Gs v into both CDBA inputs, so path mismatch enters Q about
+       7 times through CDBA1.
+     - blocks q_500k_mismatch
+     - Not fixed. Differential MRC drive was built and removed again (loop lag and stability, see
+       the design notes); the mirror-area cure is not built.
+     - ``q_500k_mismatch`` (pending).
+   * - DR-19
+     - CDBA3's path mismatch passes MRC4's 2f common current into OUT.
+     - blocks thd_500k_mismatch
+     - Not fixed, for the reason of DR-18.
+     - ``thd_500k_mismatch`` (pending).
+   * - DR-20
+     - At vb_max a gyration conductance can pass through zero in a mismatch sample.
+     - blocks f0_low_mismatch
+     - Partly fixed. VB reaches the MRC gates through a 72/73 divider, so at vb_max they sit
+       90 mV below VA and g stays near 10 uS; 9 of 10 samples then resonate at 118 to 235 kHz
+       (``tuning`` with 10 samples at tt, 2026-12-24). One sample still runs its w nodes to a
+       rail, because the path mismatch itself is not reduced. ``tuning`` prints ``w_offset_mv``,
+       the worst DC offset of the w nodes from X at vb_max.
+     - ``f0_low_mismatch`` (pending); ``tuning``'s ``w_offset_mv``.
+
+Repairs from the second review of the plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-1
+     - The EN and TEST down-shifters tripped at 0.55 to 0.68 V, below a valid 0.8 V low.
+     - wrong mode
+     - The first inverter runs on VDD; trip points 1.31 to 1.62 V.
+     - ``lvlshift`` at every corner, rows ``lvlshift_trip_rise`` and ``lvlshift_trip_fall``.
+   * - R3-2
+     - The option ``rshunt=1e12`` on every simulation had not been measured on its own.
+     - hides a fault
+     - Measured with and without it (``make rshunt``); see the design notes.
+     - ``make rshunt``.

@@ -32,17 +32,17 @@ Q = 1/(2 pi f0 Cs R).
 | cell | file | contents |
 |---|---|---|
 | mrc | `circuits/mrc.spice` | four equal triode sg13_hv_nmos, K about 115 uS/V |
-| wbuf | `circuits/wbuf.spice` | class-AB level-shifting buffer with local feedback |
+| wbuf | `circuits/wbuf.spice` | level-shifting buffer with local feedback and a common-source class-AB output |
 | cdba | `circuits/cdba.spice` | two regulated class-AB common-gate inputs, cascoded mirrors, a wbuf |
-| gyrator_core | `circuits/gyrator_core.spice` | CDBA1 with MRC1 and MRC3 |
-| bias | `circuits/bias.spice` | mirrors from IBIAS, VCM and its driver, VW0 buffers, enable, wake-up timer, precharge |
+| gyrator_core | `circuits/gyrator_core.spice`, `layout/gyrator_core.tcl` | CDBA1 with MRC1 and MRC3, drawn in Magic |
+| bias | `circuits/bias.spice` | mirrors from IBIAS, X = 0.35 VA from a divider on VA, VCM and its driver, VW0 buffers, enable, wake-up timer, precharge |
 | vcmdrv | `circuits/vcmdrv.spice` | VCM driver, a flipped voltage follower with a DC error amplifier |
 | outamp | `circuits/outamp.spice` | unity-gain two-stage amplifier from node B to OUT |
 | testmode | `circuits/testmode.spice` | limiter, MRC5 and start-up kick |
 | slicer | `circuits/slicer.spice` | AC-coupled self-biased slicer with hysteresis, output on VDDL |
-| lvlshift | `circuits/lvlshift.spice` | EN and TEST down-shift to VDDL |
+| lvlshift | `circuits/lvlshift.spice` | EN and TEST down-shift to VDDL, first inverter on VDD |
 | fcount | `rtl/fcount.sv`, `circuits/fcount_a.spice` | period counter, run in ngspice through d_cosim and Icarus |
-| bpf | `circuits/bpf.spice` | the analog top with Cs, C (cap_cmim) and R (rppd) and estimated wire loads |
+| bpf | `circuits/bpf.spice` | the analog top with Cs, C (cap_cmim) with its lead resistor Rz, R (rppd), and estimated wire loads outside the drawn core |
 
 ## Ports
 
@@ -97,28 +97,36 @@ transient gain to -107.5 dB, which fails `function_tt` as it must (`signoff run 
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice 45,
-Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only `SIGNOFF PASS` on the last line of
+The project needs `signoff`, the sign-off command installed on this machine, ngspice 45,
+Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Only `SIGNOFF PASS` on the last line of
 `signoff run signoff/bpf.toml` is signed off. While rows of `signoff/pending` remain, the run ends
 with `SIGNOFF OPEN`, and every row it lists is unmet or not built yet.
 
 On a fresh machine these two commands do the set-up and the work:
 
 ```
-make demo     # installs what is missing, builds the counter and runs the filter at tt, printing its figures
-make check    # installs, builds, runs the Python tests and the whole signoff run
+make demo     # installs what is missing, builds the counter and the core's GDS and runs the filter at tt
+make check    # installs, builds, runs the Python tests and both whole signoff runs
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). Python packages are numpy and pytest.
+`make check` is the test command that CI runs (`.ci/run`). It runs `signoff/gyrator_core.toml`
+(the drawn core alone: DRC, LVS and its input resistance) and then `signoff/bpf.toml`. Python
+packages are numpy, pytest and klayout.
+
+Two records run outside CI and take long: `make crossings` runs the shortest bench of each block
+at the crossing corners and writes `doc/crossings.md`, and `make rshunt` compares `ac500` with and
+without the ngspice option `rshunt=1e12`. `make gds` builds the core's GDS under `build/gds/`, and
+`make layout-png` redraws `doc/gyrator_core_layout.png`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
+| `layout/` | the Magic script of the drawn core, the layout rule script and the layout plot |
 | `rtl/` | the counter |
-| `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture, the VB search and the counter |
-| `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | Python tests, their cases, and the planted fault in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture, the VB search and the counter; `benches/crossings.toml` adds the crossing corners |
+| `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`) and the records (`crossings.py`) |
+| `signoff/` | the configurations (the filter and the drawn core), the locked limits and the pending list |
+| `tests/` | Python tests, their cases, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, the crossing record and the layout plot |

@@ -1,7 +1,9 @@
 # Design notes
 
-Each entry is a failure met while building the first transistor cut, with its cause and the fix.
-Figures are from `signoff sim signoff/bpf.toml BENCH --corner tt` on the schematic unless stated.
+Each entry is a failure met while building the filter, with its cause and the fix. Figures are
+from `signoff sim signoff/bpf.toml BENCH --corner tt` on the schematic unless stated. Entries up
+to "Operating points that did not converge" belong to the first transistor cut. The later ones
+belong to the second cut, which closes the corners.
 
 ## A 105 MHz limit cycle at node B
 
@@ -92,3 +94,156 @@ small". The disabled slicer and the counter-facing nodes have no DC path in that
 simulation now runs with the ngspice option `rshunt=1e12`, a 1 TOhm shunt from each node to
 ground, which carries picoamperes; the runs converged after that. Its effect on the figures was
 not measured on its own, because the VB search changed in the same step.
+
+## X followed VDD, so the filter compressed at 200 mVpp
+
+In the first cut VCM was 0.606 VDD, so X (the CDBA inputs, VW0 and the DC level of every w node)
+sat at 1.0 V at ss_cold, 1.29 V at tt and 1.6 V at ff_hot. At tt and ff_hot the VB-gated MRC
+devices left triode at the peak of the swing, and at ss_cold the w buffers clipped. The
+transient gain with 200 mVpp fell to -6.9 dB (ss_cold) and -5.6 dB (ff_hot).
+
+X is now 0.35 VA from 20 equal rhigh units on VA, switched off with EN. A PMOS follower with
+the same device and current as each w buffer's level replica shifts it up by one Vsg, and the
+VCM driver copies that level to VCM. Every buffer fed from VCM therefore puts VW0 back on X,
+whatever the corner. The table gives the levels measured in a 200 mVpp, 500 kHz tone run of the
+whole filter with VB set for 500 kHz (the `tonex` scratch deck, which is `benches/tone500.sp`
+with the inner nodes saved, run with `signoff sim` on 2026-12-24, schematic).
+
+| node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| X (VW0) | 1.051 V | 1.051 V | 1.050 V |
+| VCM | 1.755 V | 1.859 V | 1.632 V |
+| node A | 1.30 to 2.19 V | 1.48 to 2.23 V | 1.07 to 2.17 V |
+| node C | 1.32 to 2.17 V | 1.51 to 2.21 V | 1.09 to 2.14 V |
+| node B | 1.66 to 1.85 V | 1.76 to 1.95 V | 1.53 to 1.73 V |
+| w2 (copy of A) | 0.59 to 1.49 V | 0.67 to 1.42 V | 0.49 to 1.59 V |
+| w1 (copy of C) | 0.62 to 1.47 V | 0.70 to 1.40 V | 0.51 to 1.56 V |
+
+X sits inside the window of the revised level plan at every corner. The w nodes swing to within
+0.49 V of ground at ff_hot, where Q is highest, and the common-source output stage of the w
+buffer follows them there.
+
+## The w buffers' followers ran out of headroom
+
+The first cut's w buffers drove their outputs with a PMOS follower downwards and an NMOS follower
+upwards. At ss_cold the PMOS follower could not take w2 below 0.85 V, and at 3.0 V and -20 C the
+NMOS follower needed its gate near 2.9 V. The output stage is now a common-source pair (PMOS up,
+NMOS down) inside the same local loop, set to ratio x 2.5 uA at rest by a floating class-AB
+control (one PMOS and one NMOS between the two gates, biased from replica stacks). Miller
+capacitors of 7 um x 7 um go to both gates. With 5 um capacitors the buffer rang with its real
+MRC loads at tt and ss_cold, and with 10 um ones its lag raised the loop's negative loss.
+
+With its real MRC loads and a 0.45 V peak at 500 kHz, the w1 buffer's HD2 is -56 to -61 dBc and
+its THD -54 dBc at the three corners (scratch bench `wb`). The `cdba` bench prints w1's output
+impedance at 1 MHz as `w1_zout_ohm`: 37 Ohm at tt, 15 Ohm at ss_cold and 37 Ohm at ff_hot, above
+the plan's 20 Ohm, but the 2f ripple it leaves is 0.5 to 0.7 mV, about -57 dBc of vC. The
+buffers are no longer the main source of distortion.
+
+## Q and the active loss over corners
+
+With the new levels and buffers, Q was 5.66 at tt and 7.23 at ff_hot, and the AC peak gain was
++1.6 to +2.2 dB. The peak gain above 0 dB is negative loss from the loop lag of the CDBAs and w
+buffers. A resistor Rz of about 700 Ohm (rppd, 2 um x 5.4 um) now sits in series with the
+integrating capacitor C. Its zero gives a phase lead that grows with frequency, as the lag does,
+and it cancels about half of the lag. R was then raised from 52.2 um to 56 um of rppd. `ac500` on
+the schematic (2026-12-24) gives Q of 4.65, 3.78 and 5.89 and peak gains of 0.70, 0.51 and
+0.99 dB at tt, ss_cold and ff_hot. A larger Rz (2.3 kOhm) cancelled more lag at tt, but its
+real part at high frequency made the response rise towards unity above 2 MHz at ss_cold, where
+the VB search then found no -3 dB band, so it was not kept.
+
+## Compression that is left
+
+`function` now prints `compression_db`, the AC gain at 500 kHz at its own VB less the transient
+gain with 200 mVpp. It is 0.82 dB at tt (2026-12-24, schematic), and the transient gains are
+-0.12, -0.20 and 0.00 dB at tt, ss_cold and ff_hot. Node A's amplitude in the tone run is 3 to 8%
+below what the AC Q predicts. The likely cause is the CDBA inputs: each MRC drives its CDBA from
+one side, so both inputs carry a common current Gs v (about 7 g v), and the class-AB input pairs
+share it between their NMOS and PMOS halves differently at large amplitude, which changes the
+path gains. It is not analysed further.
+
+## THD: the MRC quad's own second harmonic (open)
+
+THD at OUT is -32.2 dBc at tt, -39.5 dBc at ss_cold and -29.1 dBc at ff_hot in the tone run
+above, and HD2 is the largest term at tt and ff_hot. The 2f content starts at node C: its HD2 is
+-38 dBc at tt against -57 dBc on the w1 buffer alone, and OUT copies it through w1 and MRC4.
+
+An MRC alone between ideal virtual grounds at X, driven from one side with a 0.6 V peak at
+500 kHz (scratch bench `mrcd`), has an HD2 of -31 to -35 dBc at tt and ff_hot. Raising VB from
+2.70 to 2.90 V makes it worse, not better (-35 to -29 dBc at tt), so the VB devices leaving
+triode are not the cause. The quad cancels even-order terms only while the common mode of its
+inputs stays still, and with one input on VW0 the body effect of the two gate voltages differs.
+Driven differentially with the same 0.6 V on each side, the HD2 of the same quad falls below
+-180 dBc, while its HD3 (-30 to -41 dBc) is unchanged; with 0.3 V on each side HD3 falls to -44 to
+-52 dBc.
+
+Three attempts are recorded for thd_500k:
+
+1. Feedback w buffers (first cut): -29.2, -15.2 and -17.6 dBc.
+2. X held against VA and common-source w buffers (this cut): -32.2, -39.5 and -29.1 dBc.
+3. MRCs driven from w and an inverted copy of w about X (next entry): not kept, so no THD figure
+   of the whole filter was taken with it.
+
+The row stays pending with its figures.
+
+## Differential MRC drive, tried and not kept
+
+Driving each MRC from w and an inverted copy of w (a new cell, an inverting amplifier with two
+equal rppd arms, a PMOS input pair and the same class-AB output) removes the common current Gs v
+from the CDBA inputs. It would cure the mismatch findings (the p-to-n path mismatch then enters g
+once instead of about Gs/g = 7 times, and no sample can lose its resonance at vb_max) and the
+MRC's HD2. The cost estimate was three inverting amplifiers of about 45 uA each, paid for by
+halving the CDBA input idle current from 20 to 10 uA, which is enough once the inputs no longer
+carry Gs v. The cut measured 693 uA at tt.
+
+It was built and run, and it failed for three reasons, so the one-sided drive stayed.
+
+- The shared VW0 buffer, reduced to ratio 2 because it no longer carried MRC current, oscillated
+  at 68 MHz with 170 mVpp, and the inverting amplifiers seemed unstable until that was found.
+- Each inverting amplifier lagged 0.7 to 1.8 degrees at 500 kHz, depending on its Miller
+  capacitors. Every degree of loop lag is about -9% of R, so Q rose to 7.0 at tt and 9.6 at
+  ff_hot. A lead capacitor across the input arm cancelled the lag but made the w buffer ring.
+- With Rz on node C sized to cancel the lag, the response at ss_cold rose towards unity above
+  2 MHz, and the VB search found no band.
+
+A version that keeps it needs an inverting amplifier with more bandwidth at the same current, or
+a lead that does not load w, and a fresh stability check of every loop.
+
+## Mismatch (open)
+
+No cure for DR-18 and DR-19 is in this cut, and DR-20 is only eased (next entry). In a whole
+`signoff run signoff/bpf.toml` of 2026-12-24 with the extracted core, Q over 10 samples at tt ran
+from 3.17 to 7.51 (two samples outside 3.5 to 6.5), and THD from -37.0 to -23.2 dBc. The three
+contributors named by the architecture's analysis are CDBA1's p-to-n path mismatch (about
+Gs/g = 7 times into Q), and CDBA2's and CDBA3's (about Gs/(2g) = 3.5 times each). Differential MRC
+drive, which removes that factor, is described above. A ranking of contributors by simulation,
+one device group at a time, was not run, so the names rest on the analysis alone.
+
+## The test-mode oscillation decayed at tt and ss_cold
+
+With R raised by 13%, the loop gain r = g5/(R g^2) of the test mode fell below one at tt and
+ss_cold, and the oscillation decayed (11 mVpp at 5 us, 1.8 mVpp at 78 us at tt). The limiter's
+outputs are loaded more by the MRC5 inputs than by its 12 kOhm resistors, so its tail current,
+not the number of MRC5 quads, sets r. The tail was doubled to 20 uA (test mode only). The code
+errors are then 3.0%, 1.8% and 3.0% at tt, ss_cold and ff_hot (`testmode`, 2026-12-24, schematic
+core, before Rz was added).
+
+## Level-shifter trip point
+
+The EN and TEST down-shifters tripped at 0.55 to 0.68 V, below the 0.8 V that a valid 3.3 V CMOS
+low may reach, because their first inverter ran on VDDL. It now runs on VDD, with a PMOS 1.5
+times the NMOS. `lvlshift` sweeps the input up and down and gives trip points of 1.46 V at tt,
+1.31 V at ss_cold and 1.62 V at ff_hot, with 30 to 64 pA of static current. Two project rows hold
+them between 1.2 and 1.8 V.
+
+## Samples that lost their resonance at vb_max
+
+At vb_max the MRC gates sat 50 mV below VA, g was about 6 uS, and the MRCs' common current Gs v
+reached the CDBA outputs through path mismatch about 20 times over. In the whole run of
+2026-12-24 (extracted core, before the fix), 4 of 10 samples had no -3 dB band at vb_max, one
+gave 23 kHz, and `w_offset_mv` (the worst DC offset of a w node from X) ran from 185 to 1390 mV.
+VB now reaches the MRC gates through a 72/73 rppd divider (2.6 kOhm and 187 kOhm, switched off
+with EN, 1 pF on its tap), so at vb_max = 2.95 V the gates sit 90 mV below VA and g stays near
+10 uS. The divider draws about 15 uA from the VB pin while enabled. `signoff sim signoff/bpf.toml
+tuning --corner tt --samples 10` then gave f0_low of 193 kHz at tt and 118 to 235 kHz in 9 of
+10 samples. Sample 3 still had no band (its w nodes ran to a rail, `w_offset_mv` = 2000), so
+f0_low_mismatch stays open until the path mismatch itself is reduced.
