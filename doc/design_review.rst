@@ -175,8 +175,9 @@ bench is named, and say whether they come from the schematic or the extracted co
      - X is 0.35 VA from a matched rhigh divider on VA, switched off with EN, and VCM is X plus one
        replica Vsg, so VW0 lands on X at every corner (1.050 to 1.051 V).
      - ``function`` at every corner, which now holds the transient gain and prints
-       ``compression_db``; ``thd`` (pending); the level table in the design notes; the crossing
-       runs in ``doc/crossings.md``.
+       ``compression_db`` (0.67 to 0.97 dB); ``thd`` (pending); the level table in the design
+       notes; the crossing runs in ``doc/crossings.md``, where ``function`` is met at all four
+       crossings and ``thd`` is missed at all four.
    * - DR-16
      - The w buffers' PMOS pull-down follower clipped w2 at 0.85 V at ss_cold; the NMOS pull-up
        needed its gate near 2.9 V at 3.0 V and -20 C.

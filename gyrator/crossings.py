@@ -159,7 +159,8 @@ def crossings_doc(runs, started, commit, seconds, jobs):
     lines += ["# Crossing corners", ""]
     lines += ["The corners of the sign-off configuration pair slow transistors with the cold end of the ranges "
               "and fast ones with the hot end. This record runs each block's shortest bench once at the "
-              "crossings that the supply, temperature and passives ranges also allow, on the schematic. "
+              "crossings that the supply, temperature and passives ranges also allow, with the extracted core and "
+              "the other blocks on their schematics. "
               "It runs outside CI, and its misses are not part of the sign-off verdict.", ""]
     lines += corner_table(CROSSINGS_CONFIG) + [""]
     lines += [f"To refresh this page, run `make crossings`. Each run calls `signoff sim {CROSSINGS_CONFIG} "

@@ -61,39 +61,52 @@ Q = 1/(2 pi f0 Cs R).
 
 ## Results
 
-All figures below come from one `signoff run signoff/bpf.toml --only spec` of 2026-12-23 on the
-schematic (no layout is drawn yet), with estimated wire loads. The VB search sets f0 = 500 kHz
-for the rows at 500 kHz. Rows not shown (the model, the counter's bench and flow, the layout
-rules) are not built yet and stand in `signoff/pending`, as does every missed row.
+The figures below come from the whole `.ci/run` of 2026-12-24 on a clean clone at commit 730453b.
+Every row simulates the extracted netlist of the drawn core (`gyrator_core`) with the rest of the
+filter on its schematic, with estimated wire loads outside the core. The VB search sets
+f0 = 500 kHz for the rows at 500 kHz. Rows not shown (the model, the counter's bench and flow)
+are not built yet and stand in `signoff/pending`, as does every missed row.
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_low | at most 250 kHz | 95.6 | 98.6 | 84.5 | met |
-| f0_high | at least 1000 kHz | 1397 | 2139 | 798 | missed at ff_hot |
-| q_500k | 3.5 to 6.5 | 4.98 | 4.23 | 5.96 | met |
-| thd_500k | at most -40 dBc | -29.2 | -15.2 | -17.6 | missed |
-| wakeup | at most 25 us | 8 | 4 | 8 | met |
-| idd_enabled | at most 700 uA | 646 | - | - | met |
-| idd_powerdown | at most 1 uA | 0.00734 | 0.00601 | 0.0108 | met |
-| test_code | at most 5 % | 2.40 | - | - | no code at ss_cold and ff_hot |
-| function_tt | -1.5 to 0.5 dB | -0.961 | - | - | met |
-| function_corners | -2 to 1 dB | 0.642 | 0.891 | 0.437 | met |
-| stability | at most 2 mV | 0.232 | 0.205 | 0.274 | met |
-| loops | at most 20 % | 11.5 | 13 | 13.6 | met |
-| cdba_rin | at most 1590 Ohm | 11.7 | 36.8 | 9.29 | met |
-| noise | at most 100 uVrms (stretch) | 246 | 349 | 167 | missed (stretch) |
+| f0_low | at most 250 kHz | 193 | 211 | 174 | met |
+| f0_high | at least 1000 kHz | 2026 | 1966 | 2007 | met |
+| q_500k | 3.5 to 6.5 | 4.73 | 3.82 | 6.03 | met |
+| thd_500k | at most -40 dBc | -32.5 | -39.4 | -29.3 | missed |
+| wakeup | at most 25 us | 8 | 6 | 10 | met |
+| idd_enabled | at most 700 uA | 665 | - | - | met |
+| idd_powerdown | at most 1 uA | 0.0068 | 0.0122 | 0.0147 | met |
+| test_code | at most 5 % | 2.40 | 1.78 | 2.37 | met |
+| function_tt | -1.5 to 0.5 dB | 0.063 | - | - | met |
+| function_corners | -2 to 1 dB | 0.063 | -0.061 | 0.223 | met |
+| stability | at most 2 mV | 0.0008 | 0.00002 | 0.0112 | met once the row reads the figure as printed (see below) |
+| loops | at most 20 % | 11.5 | 13.0 | 13.6 | met |
+| cdba_rin | at most 1590 Ohm | 17.6 | 25.2 | 14.4 | met |
+| lu_b, wide_spacing | no violation | 0, 0 | - | - | met |
+| noise | at most 100 uVrms (stretch) | 369 | 334 | 398 | missed (stretch) |
 
 | mismatch row, 10 samples at tt | specification | least | greatest | status |
 |---|---|---|---|---|
-| q_500k_mismatch | 3.5 to 6.5 | 4.26 | 6.98 | missed |
-| thd_500k_mismatch | at most -40 dBc | -29.7 | -17.1 | missed |
-| test_code_mismatch | at most 5 % | 0.0314 | 10.6 | missed |
-| f0_low_mismatch | at most 250 kHz | 69.6 | 128 | 3 samples unmeasured |
+| q_500k_mismatch | 3.5 to 6.5 | 3.24 | 7.23 | missed in 3 samples |
+| thd_500k_mismatch | at most -40 dBc | -35.4 | -25.5 | missed |
+| test_code_mismatch | at most 5 % | 0.59 | 5.84 | missed in 2 samples |
+| f0_low_mismatch | at most 250 kHz | 118 | 235 | sample 3 has no band |
 
-The test mode at tt counted CODE = 164 against an AC f0 of 501 kHz. With VB set for 500 kHz at tt,
-VB is 2.74 V, and the planted fault `mrc2_orientation` (a negative inductor) drives the
-transient gain to -107.5 dB, which fails `function_tt` as it must (`signoff run --only faults` of 2026-12-23).
+The function bench also prints `compression_db`, the AC gain at 500 kHz less the transient gain
+with 200 mVpp: 0.77, 0.67 and 0.97 dB. In that CI run signoff refused the stability figure, which
+is a residual of 0.8 uV to 11 uV after the ring-down and looked to it like a value printed
+without its unit prefix. The bench now declares the figure as printed; that change was checked by
+`signoff sim signoff/bpf.toml stability` at the three corners and not by a second whole CI run.
 
+The drawn core on its own (`signoff run signoff/gyrator_core.toml`, same CI run) has zero DRC
+errors in the kit's deck, an LVS match, an area of 13,381 um2 and an input resistance of 14 to
+24 Ohm against 1590 Ohm. The layout rule script finds no LU.b or wide-spacing violation. The
+planted faults `mrc2_orientation` (a negative inductor, caught by `function_tt`) and
+`core_missing_tie` (a row of the core without its substrate ties, caught by `lu_b`) are run by
+the same CI run.
+
+The levels of the second cut, the attempts on the missed rows and the crossing runs are in
+`doc/design_notes.md` and `doc/crossings.md`.
 
 ## Tools and set-up
 

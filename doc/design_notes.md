@@ -247,3 +247,13 @@ with EN, 1 pF on its tap), so at vb_max = 2.95 V the gates sit 90 mV below VA an
 tuning --corner tt --samples 10` then gave f0_low of 193 kHz at tt and 118 to 235 kHz in 9 of
 10 samples. Sample 3 still had no band (its w nodes ran to a rail, `w_offset_mv` = 2000), so
 f0_low_mismatch stays open until the path mismatch itself is reduced.
+
+## The rshunt option, measured on its own
+
+Every simulation runs with the ngspice option `rshunt=1e12`, which the first cut added for
+operating points that did not converge. `make rshunt` runs `ac500` at tt, ss_cold and ff_hot with
+the project's configuration and with a copy that drops the option (2026-12-24, commit 0f34f2f,
+extracted core). The figures agree within 0.05% (Q 4.7261 against 4.7240 at tt, 3.8242 and 6.0340
+at ss_cold and ff_hot in both), and VB for 500 kHz agrees to the last printed digit. The option
+changes run time only: without it ac500 took 379 s instead of 97 s at tt and 287 s instead of
+124 s at ss_cold, because more operating points needed stepping. It stays.
