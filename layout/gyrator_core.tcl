@@ -1,112 +1,22 @@
 # Gyrator core layout
 
-# Netlist of circuits/gyrator_core.spice and its subcircuits, kept in step with circuits/*.
-# MOS: name, model (n or p), drain, gate, source, bulk, W (um), L (um), fingers drawn.
-# Capacitors: name, top plate, bottom plate, W, L. Parameters hold the .subckt defaults,
-# and a size may use them.
-set subcircuits {
-    gyrator_core {
-        ports {p n z w a_sense b_sense va vb vw0 vnc vpc vbn vbp en vdd vss}
-        instances {
-            XM1 mrc {a_sense vw0 n p va vb vss} {}
-            XM3 mrc {b_sense vw0 p n va vb vss} {}
-            XC1 cdba {p n z w vw0 vnc vpc vbn vbp en vdd vss} {ratio 12}
-        }
-    }
-    mrc {
-        ports {v1 v2 outa outb ga gb vss}
-        mos {
-            XM1 n outa ga v1 vss 3.5 4 2
-            XM2 n outb gb v1 vss 3.5 4 2
-            XM3 n outa gb v2 vss 3.5 4 2
-            XM4 n outb ga v2 vss 3.5 4 2
-        }
-    }
+# Netlists that hold the core's devices, nets and sizes
+set netlists {circuits/gyrator_core.spice circuits/mrc.spice circuits/cdba.spice circuits/wbuf.spice}
+set transistors {sg13_hv_nmos n sg13_hv_pmos p}
+
+# Fingers drawn per transistor, by subcircuit. A count may use the subcircuit's parameters.
+set fingers {
+    mrc {XM1 2 XM2 2 XM3 2 XM4 2}
     cdba {
-        ports {p n z w vw0 vnc vpc vbn vbp en vdd vss}
-        parameters {ratio 4}
-        instances {
-            Xbuf wbuf {z w vbn vbp en vdd vss} {ratio ratio}
-        }
-        mos {
-            XNGP n dnp gnp p vss 20 0.5 2
-            XPGP p dpp gpp p p 40 0.5 4
-            XE1p p gpp p tep tep 10 1 2
-            XE2p p dep vw0 tep tep 10 1 2
-            XETp p tep vbp vdd vdd 2 4 1
-            XEM1p n dep dep vss vss 2 2 1
-            XEM2p n gpp dep vss vss 2 2 1
-            XEFp p vss gpp sfp sfp 5 0.5 1
-            XEDp n gnp gnp sfp vss 2.5 0.5 1
-            XEDIp p gnp vbp vdd vdd 2 4 1
-            XPMP1 p app dnp vdd vdd 20 0.5 2
-            XPCP1 p dnp vpc app vdd 80 1 8
-            XNMP1 n anp dpp vss vss 20 0.5 2
-            XNCP1 n dpp vnc anp vss 40 1 4
-            XNMP2 n anp2 dpp vss vss 19.9 0.5 2
-            XNCP2 n dxp vnc anp2 vss 40 1 4
-            XPMX1 p apx dxp vdd vdd 20 0.5 2
-            XPCX1 p dxp vpc apx vdd 80 1 8
-            XPMP2 p app2 dnp vdd vdd 19.9 0.5 2
-            XPCP2 p dxn vpc app2 vdd 80 1 8
-            XNMX1 n anx dxn vss vss 20 0.5 2
-            XNCX1 n dxn vnc anx vss 40 1 4
-            XPMX2 p apx2 dxp vdd vdd 20 0.5 2
-            XPCX2 p z vpc apx2 vdd 80 1 8
-            XNMX2 n anx2 dxn vss vss 20 0.5 2
-            XNCX2 n z vnc anx2 vss 40 1 4
-            XE1n p gpn n ten ten 10 1 2
-            XE2n p den vw0 ten ten 10 1 2
-            XETn p ten vbp vdd vdd 2 4 1
-            XEM1n n den den vss vss 2 2 1
-            XEM2n n gpn den vss vss 2 2 1
-            XEFn p vss gpn sfn sfn 5 0.5 1
-            XEDn n gnn gnn sfn vss 2.5 0.5 1
-            XEDIn p gnn vbp vdd vdd 2 4 1
-            XNGN n dnn gnn n vss 20 0.5 2
-            XPGN p dpn gpn n n 40 0.5 4
-            XPMN1 p apn dnn vdd vdd 20 0.5 2
-            XPCN1 p dnn vpc apn vdd 80 1 8
-            XNMN1 n ann dpn vss vss 20 0.5 2
-            XNCN1 n dpn vnc ann vss 40 1 4
-            XPMN2 p apn2 dnn vdd vdd 20 0.5 2
-            XPCN2 p z vpc apn2 vdd 80 1 8
-            XNMN2 n ann2 dpn vss vss 20 0.5 2
-            XNCN2 n z vnc ann2 vss 40 1 4
-        }
+        XNGP 2 XPGP 4 XE1p 2 XE2p 2 XETp 1 XEM1p 1 XEM2p 1 XEFp 1 XEDp 1 XEDIp 1
+        XPMP1 2 XPCP1 8 XNMP1 2 XNCP1 4 XNMP2 2 XNCP2 4 XPMX1 2 XPCX1 8
+        XPMP2 2 XPCP2 8 XNMX1 2 XNCX1 4 XPMX2 2 XPCX2 8 XNMX2 2 XNCX2 4
+        XE1n 2 XE2n 2 XETn 1 XEM1n 1 XEM2n 1 XEFn 1 XEDn 1 XEDIn 1
+        XNGN 2 XPGN 4 XPMN1 2 XPCN1 8 XNMN1 2 XNCN1 4 XPMN2 2 XPCN2 8 XNMN2 2 XNCN2 4
     }
     wbuf {
-        ports {in out vbn vbp en vdd vss}
-        parameters {ratio 12}
-        mos {
-            XA1 n da u tail vss 10 1 2
-            XA2 n gp in tail vss 10 1 2
-            XAT n tail vbn vss vss 4 4 1
-            XAL1 p da da vdd vdd 4 1 1
-            XAL2 p gp da vdd vdd 4 1 1
-            XPS p vss out u u 10 0.5 2
-            XPI p u vbp vdd vdd 4 4 1
-            XRP1 p sp sp vdd vdd 2.5 0.5 1
-            XRP2 p vfp vfp sp vdd 2.5 0.5 1
-            XRPI n vfp vbn vss vss 1 4 1
-            XRNI p vfn vbp vdd vdd 2 4 1
-            XRN2 n vfn vfn sn vss 1 0.5 1
-            XRN1 n sn sn vss vss 1 0.5 1
-            XFP p gn vfp gp vdd 2.5 0.5 1
-            XFN n gp vfn gn vss 1 0.5 1
-            XFI p gp vbp vdd vdd 4 4 1
-            XFS n gn vbn vss vss 2 4 1
-            XMP p out gp vdd vdd 2.5*ratio 0.5 ratio
-            XMN n out gn vss vss 1*ratio 0.5 ratio
-            XIP p enb en vdd vdd 1 0.5 1
-            XIN n enb en vss vss 0.5 0.5 1
-            XOP p gp en vdd vdd 1 0.5 1
-            XON n gn enb vss vss 1 0.5 1
-        }
-        cap {
-            XCP out gp 7 7
-            XCN out gn 7 7
-        }
+        XA1 2 XA2 2 XAT 1 XAL1 1 XAL2 1 XPS 2 XPI 1 XRP1 1 XRP2 1 XRPI 1 XRNI 1 XRN2 1 XRN1 1
+        XFP 1 XFN 1 XFI 1 XFS 1 XMP ratio XMN ratio XIP 1 XIN 1 XOP 1 XON 1
     }
 }
 
@@ -167,8 +77,78 @@ proc fail {message} {
     exit 1
 }
 
+# Read the subcircuits: ports, parameters, and devices as {nets model parameters}
+proc split_words {words} {
+    set names {}
+    set parameters {}
+    foreach word $words {
+        if {[regexp {^(\w+)=(.*)$} $word - key text]} {
+            lappend parameters [string tolower $key] $text
+        } else {
+            lappend names $word
+        }
+    }
+    return [list $names $parameters]
+}
+
+set subcircuits [dict create]
+foreach path $netlists {
+    set file [open $path]
+    set text [regsub -all {\n\+} [read $file] " "]
+    close $file
+    set cell ""
+    foreach line [split $text \n] {
+        lassign [split_words [regexp -all -inline {\w+=\{[^\}]*\}|\S+} $line]] names parameters
+        switch -regexp -- [string tolower [lindex $names 0]] {
+            {^\.subckt$} {
+                set cell [lindex $names 1]
+                dict set subcircuits $cell [dict create ports [lrange $names 2 end] parameters $parameters devices {}]
+            }
+            {^\.ends$} {
+                set cell ""
+            }
+            {^x} {
+                if {$cell eq ""} {
+                    fail "$path: [lindex $names 0] stands outside a subcircuit"
+                }
+                dict set subcircuits $cell devices [lindex $names 0] \
+                    [list [lrange $names 1 end-1] [lindex $names end] $parameters]
+            }
+            {^[a-z]} {
+                if {$cell ne ""} {
+                    fail "$path: cannot draw $line"
+                }
+            }
+        }
+    }
+}
+
+# Check the fingers table against the netlists
+dict for {cell counts} $fingers {
+    foreach name [dict keys $counts] {
+        if {![dict exists $subcircuits $cell devices $name] ||
+                ![dict exists $transistors [lindex [dict get $subcircuits $cell devices $name] 1]]} {
+            fail "fingers entry $cell $name names no transistor in the netlists"
+        }
+    }
+}
+
+# Evaluate a SPICE number or {expression} in SI units
 proc value {text parameters} {
-    return [expr [string map $parameters $text]]
+    set text [string tolower [string trim $text "{}"]]
+    foreach {suffix exponent} {meg e6 f e-15 p e-12 n e-9 u e-6 m e-3 k e3} {
+        regsub -all "(\\d\\.?)$suffix\\M" $text \\1$exponent text
+    }
+    regsub -all {\m[a-z_]\w*\M(?!\s*\()} $text {[dict get $parameters \0]} text
+    if {[catch {expr $text} result]} {
+        fail "cannot evaluate $text: $result"
+    }
+    return $result
+}
+
+# Give sizes in um as short text, since the kit's generator names its cells by that text
+proc microns {text parameters} {
+    return [format %.6g [expr {[value $text $parameters] * 1e6}]]
 }
 
 # Flatten the subcircuits onto the core's nets
@@ -181,49 +161,46 @@ proc net_of {path local name} {
 
 set device [dict create]
 proc flatten {cell path nets parameters} {
-    global subcircuits device
+    global subcircuits device transistors fingers
     set body [dict get $subcircuits $cell]
-    if {[dict exists $body parameters]} {
-        set parameters [dict merge [dict get $body parameters] $parameters]
+    if {[llength $nets] != [llength [dict get $body ports]]} {
+        fail "$path: [llength $nets] nets for the [llength [dict get $body ports]] ports of $cell"
     }
+    set scope {}
+    dict for {key text} [dict get $body parameters] {
+        dict set scope $key [value $text {}]
+    }
+    set scope [dict merge $scope $parameters]
     set local {}
     foreach port [dict get $body ports] net $nets {
         dict set local $port $net
     }
-    if {[dict exists $body mos]} {
-        foreach {name model drain gate source bulk width length fingers} [dict get $body mos] {
-            set width [value $width $parameters]
-            set fingers [value $fingers $parameters]
-            set finger [expr {$width / $fingers}]
+    dict for {name entry} [dict get $body devices] {
+        lassign $entry pins model values
+        set pins [lmap net $pins {net_of $path $local $net}]
+        if {[dict exists $subcircuits $model]} {
+            set child {}
+            dict for {key text} $values {
+                dict set child $key [value $text $scope]
+            }
+            flatten $model $path$name. $pins $child
+        } elseif {$model eq "cap_cmim"} {
+            dict set device $path$name [dict create kind c nets $pins \
+                width [microns [dict get $values w] $scope] length [microns [dict get $values l] $scope]]
+        } elseif {[dict exists $transistors $model]} {
+            if {![dict exists $fingers $cell $name]} {
+                fail "$cell $name has no fingers entry"
+            }
+            set count [value [dict get $fingers $cell $name] $scope]
+            set finger [expr {double([microns [dict get $values w] $scope]) / $count}]
             if {abs($finger * 100 - round($finger * 100)) > 1e-6} {
                 fail "$path$name: finger width $finger um is off the 10 nm grid, choose other fingers"
             }
-            set pins {}
-            foreach net [list $drain $gate $source] {
-                lappend pins [net_of $path $local $net]
-            }
-            dict set device $path$name [dict create kind $model fingers $fingers length $length \
-                finger [grid $finger] bulk [net_of $path $local $bulk] nets $pins]
-        }
-    }
-    if {[dict exists $body cap]} {
-        foreach {name top bottom width length} [dict get $body cap] {
-            set pins [list [net_of $path $local $top] [net_of $path $local $bottom]]
-            dict set device $path$name [dict create kind c nets $pins \
-                width [value $width $parameters] length [value $length $parameters]]
-        }
-    }
-    if {[dict exists $body instances]} {
-        foreach {name child child_nets child_parameters} [dict get $body instances] {
-            set pins {}
-            foreach net $child_nets {
-                lappend pins [net_of $path $local $net]
-            }
-            set values {}
-            foreach {key text} $child_parameters {
-                lappend values $key [value $text $parameters]
-            }
-            flatten $child $path$name. $pins $values
+            dict set device $path$name [dict create kind [dict get $transistors $model] fingers $count \
+                length [microns [dict get $values l] $scope] finger [grid $finger] \
+                bulk [lindex $pins 3] nets [lrange $pins 0 2]]
+        } else {
+            fail "$path$name: unknown model $model"
         }
     }
 }
