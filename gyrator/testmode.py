@@ -69,7 +69,7 @@ wrdata testmode_ac.txt v(out) v(in)
 """
 
 
-def counter_deck(vb):
+def counter_deck(vb, vddl):
     counter = (ROOT / "circuits" / "fcount_a.spice").read_text()
     counter = counter.replace("$ROOT/build/logic/fcount.vvp", "./fcount.vvp")
     return netlist_head("Test mode: oscillation counted against a 10 MHz clock") + counter + f"""
@@ -84,9 +84,14 @@ Vclk clk_s 0 pulse(0 {{vddl}} 0 2n 2n 48n 100n)
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 0.5u 0 0.51u {{vddl}})
 Rrst rst_s rst_n 50
+* VALID delayed by about 0.4 us: the run ends once the code under it has settled
+Rvd valid valid_late 100k
+Cvd valid_late 0 2p
 .control
 alter vvb dc = {vb}
-tran 10n 80u 0 10n
+stop when v(valid_late) > {0.8 * vddl:.4g}
+* the 10 MHz clock's edges are breakpoints, so 20 ns steps leave the count as at 10 ns
+tran 10n 80u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata testmode_code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(out)
@@ -122,7 +127,7 @@ def main():
     vb = float(found[-1])
     f_ac = measure.peak_response(*ac_response(str(folder / "testmode_ac.txt"), "v(out)", "v(in)")).f0
 
-    run(folder, "testmode_counter", counter_deck(vb))
+    run(folder, "testmode_counter", counter_deck(vb, vddl))
     code = final_code(str(folder / "testmode_code.txt"), vddl)
     error = measure.code_error_pct(code, F_CLK, f_ac, PERIODS)
     print(f"vb500_v = {vb:.6g}")
