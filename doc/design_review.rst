@@ -136,8 +136,9 @@ Cases from the second review
      - ``fcount`` clears count, skip state, CODE and VALID asynchronously whenever EN or TEST is
        low, so the 16-period skip restarts. The kick fires only once EN, TEST and the wake-up
        timer are all high, so it is never lost in the precharge.
-     - A co-simulation run of the counter with EN cycled (code 160 both times) was made outside CI;
-       the logic bench that will hold it is pending.
+     - A co-simulation run of the counter with EN cycled (code 160 both times) was made outside CI.
+       ``logic_bench`` now cycles EN, TEST and RST_N in the middle of a count and compares every
+       cycle with the reference model.
    * - R2-4
      - The loops row left out the CDBA input regulation loops.
      - hides instability

@@ -64,8 +64,9 @@ Q = 1/(2 pi f0 Cs R).
 The figures below come from the whole `.ci/run` of 2026-12-24 on a clean clone at commit 730453b.
 Every row simulates the extracted netlist of the drawn core (`gyrator_core`) with the rest of the
 filter on its schematic, with estimated wire loads outside the core. The VB search sets
-f0 = 500 kHz for the rows at 500 kHz. Rows not shown (the model, the counter's bench and flow)
-are not built yet and stand in `signoff/pending`, as does every missed row.
+f0 = 500 kHz for the rows at 500 kHz. Rows not shown (the model and the counter's flow) are not
+built yet and stand in `signoff/pending`, as does every missed row. The counter's bench came
+later and is described under "The counter's bench".
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -108,6 +109,32 @@ the same CI run.
 The levels of the second cut, the attempts on the missed rows and the crossing runs are in
 `doc/design_notes.md` and `doc/crossings.md`.
 
+## The counter's bench
+
+`logic_bench` runs `rtl/fcount_tb.sv` in Icarus against `rtl/fcount.sv` and a reference model,
+`rtl/fcount_model.sv`, written from the counter's description. You run it alone with
+
+```
+signoff sim signoff/bpf.toml logic_bench --corner tt
+```
+
+and it takes about 6 s. The bench compares CODE and VALID with the model between every pair of
+clock edges, and checks each code of a clean oscillation against the number of clock edges
+between its recorded rises. Its cases are a reset with every input unknown, 250 kHz, 500 kHz,
+1 MHz and 200 random periods from 1 to 4 us (fixed seed, with and without 1% jitter), EN, TEST
+and RST_N sequences during a count, stopped and too-slow oscillators, which give a full count
+of 1023, and unknown inputs. While EN, TEST or RST_N is low, an unknown OSC, EN or TEST must
+not reach the outputs. An unknown OSC while the counter runs makes the model unsure until EN,
+TEST or RST_N stops the count, and those cycles are not judged. The bench prints `failures` (row
+logic_bench) and `unknown_outputs` (row logic_reset), an X or Z on CODE or VALID after the first
+reset. Progress and the first 20 failures are in `command.log` of the run folder.
+
+That command gave 0 failures and 0 unknown outputs over 228,980 compared cycles and 609 codes,
+each within 0.96 clock cycles of 8 periods. The planted fault `count_restart_zero` restarts the
+count at zero after each group, so every code but the first is one cycle short. Applied to a
+copy and run through the same bench, it gave 83,649 failures. The faults check of a whole
+signoff run has not run it yet.
+
 ## Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45,
@@ -137,9 +164,9 @@ without the ngspice option `rshunt=1e12`. `make gds` builds the core's GDS under
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
 | `layout/` | the Magic script of the drawn core, the layout rule script and the layout plot |
-| `rtl/` | the counter |
+| `rtl/` | the counter, its reference model and its bench |
 | `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture, the VB search and the counter; `benches/crossings.toml` adds the crossing corners |
-| `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`) and the records (`crossings.py`) |
+| `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`, `logic_bench.py`) and the records (`crossings.py`) |
 | `signoff/` | the configurations (the filter and the drawn core), the locked limits and the pending list |
 | `tests/` | Python tests, their cases, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, the crossing record and the layout plot |
