@@ -7,8 +7,6 @@ Rsrc src in 100
 Ven en 0 {vdd}
 Vtest test 0 0
 .control
-* settle missed operating points by a 10 ns transient, as in the VB search
-optran 1 1 1 10n 20u 0
 op
 let vb_bottom = v(pvb_min)
 let vb_top = v(pvb_max)

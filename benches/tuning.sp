@@ -6,8 +6,6 @@ Rsrc src in 100
 Ven en 0 {vdd}
 Vtest test 0 0
 .control
-* settle missed operating points by a 10 ns transient, as in the VB search
-optran 1 1 1 10n 20u 0
 * vectors made before the first analysis live in the const plot and stay visible
 let f0_list = vector(4)
 let k = 0

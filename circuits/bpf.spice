@@ -6,7 +6,7 @@ XCS2 a in cap_cmim w=57.7u l=57.7u
 XR b vcm vss rppd w=2u l=56u b=0
 * integrating capacitor C on node C, with Rz in series: its zero gives a phase lead that
 * cancels part of the loop lag of the CDBAs and w buffers, which acts as negative loss
-XRZ c cz vss rppd w=2u l=8.8u b=0
+XRZ c cz vss rppd w=2u l=7u b=0
 XCC1 cz vss cap_cmim w=57.7u l=57.7u
 XCC2 cz vss cap_cmim w=57.7u l=57.7u
 

@@ -1,7 +1,3 @@
-* Newton and gmin or source stepping miss some operating points of the whole filter; ngspice
-* then settles them by a transient. Its default 100 ns steps blew up in one mismatch sample, so
-* it steps at 10 ns for 20 us
-optran 1 1 1 10n 20u 0
 * set VB for f0 = 500 kHz: bisection on the centre of the -3 dB band of OUT, which,
 * unlike the zero-phase frequency, no far-off phase crossing can mislead
 * a sweep with no -3 dB band counts as f0 below 500 kHz; these const-plot values stand in

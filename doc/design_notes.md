@@ -208,15 +208,66 @@ It was built and run, and it failed for three reasons, so the one-sided drive st
 A version that keeps it needs an inverting amplifier with more bandwidth at the same current, or
 a lead that does not load w, and a fresh stability check of every loop.
 
-## Mismatch (open)
+## Mismatch: contributors and the mirror cure
 
-No cure for DR-18 and DR-19 is in this cut, and DR-20 is only eased (next entry). In a whole
-`signoff run signoff/bpf.toml` of 2026-12-24 with the extracted core, Q over 10 samples at tt ran
-from 3.17 to 7.51 (two samples outside 3.5 to 6.5), and THD from -37.0 to -23.2 dBc. The three
-contributors named by the architecture's analysis are CDBA1's p-to-n path mismatch (about
-Gs/g = 7 times into Q), and CDBA2's and CDBA3's (about Gs/(2g) = 3.5 times each). Differential MRC
-drive, which removes that factor, is described above. A ranking of contributors by simulation,
-one device group at a time, was not run, so the names rest on the analysis alone.
+In the whole run of 2026-12-24 with the extracted core (commit 730453b), Q over 10 samples at tt
+ran from 3.24 to 7.23, three samples outside 3.5 to 6.5. `make contributors` then ranked the
+device groups by simulation: each group alone keeps the kit's mismatch (every other device has
+mm_ok=0), at a fixed VB of 2.790 V on the schematic, over seeds 1 to 10 in AC and 1 to 6 in a
+200 mVpp tone (commit 33b001c; the wbuf and bias rows rerun after a fix to the script, which had
+put the mismatch into a repeated definition that ngspice ignores).
+
+| device group | sigma Q | sigma peak gain | THD worst |
+|---|---|---|---|
+| all devices | 19.1% | 1.96 dB | -25.3 dBc |
+| CDBA1 paths | 17.9% | 1.81 dB | -30.0 dBc |
+| CDBA3 paths | 7.7% | 0.04 dB | -29.9 dBc |
+| CDBA2 paths | 6.0% | 0.10 dB | -31.2 dBc |
+| MRC1 and MRC3 | 2.1% | 0.21 dB | -31.9 dBc |
+| MRC2 and MRC4 | 2.0% | 0.02 dB | -31.6 dBc |
+| bias, VCM and VB divider | 0.5% | 0.03 dB | -31.9 dBc |
+| every wbuf | 0.3% | 0.02 dB | -32.0 dBc |
+
+The three largest contributors are the three CDBAs' p-to-n paths, as DR-18 and DR-19 say: CDBA1
+for Q and peak gain, CDBA3 and CDBA2 next. With no mismatch THD is -32.2 dBc at this VB, so the
+mismatch adds up to 7 dB of HD2 through CDBA1 and CDBA3.
+
+A CDBA alone with a common AC current into both inputs (a 40-instance Monte Carlo deck) puts
+4.0% (sigma) of it into z. Most of that is not area but the Vt roll-off of the 0.5 um mirrors: a
+20/0.5 um NMOS mirror at 20 uA mismatches by 6.7% and a PMOS one by 2.4%, while at L = 2 um the
+same widths give 1.3% and 0.5%, nearly independent of width. Lengthening the mirrors was chosen
+over differential drive because it costs no current and no new loop. Its cost is lag and
+headroom, found in these attempts (cdba bench at tt, ss_cold and ff_hot on the schematic):
+
+1. Every mirror 20/2 um: path mismatch 0.93%, Q over 9 samples 4.29 to 5.89, but 0.6 degrees more
+   lag in the CDBA (Q 5.30 and 7.04 at tt and ff_hot, peak gain +1.64 dB), and one sample's
+   operating point failed.
+2. PMOS mirrors narrowed to 6 and 10 um for less lag, with the PMOS cascode bias lowered: at
+   ss_cold the PMOS diodes need up to 2 V at the peak of the common current, the input regulation
+   loses hold of its node, and iz_thd_dbc falls to -3 to -5 dBc. Widening the NMOS mirrors to
+   40 um did not help.
+3. NMOS mirrors 20/2 um, PMOS 20/1 um, cascode bias unchanged: path mismatch 1.1%, 0.3 degrees
+   more lag than the 0.5 um mirrors, iz_thd_dbc -42, -37 and -38 dBc. Rz was raised from 700 Ohm
+   to 1.15 kOhm (rppd 2 um x 8.8 um) to pay for the lag. Q was 4.68 at tt on the schematic and
+   3.80 to 5.22 over 9 of 10 samples, but with the extracted core at ss_cold every operating
+   point needed ngspice's transient fallback and one failed. There the NMOS diodes sat at
+   0.84 V, 0.22 V below the PMOS input devices' sources at X.
+4. NMOS mirrors widened to 40/2 um (diodes at 0.78 V at ss_cold), PMOS 20/1 um, Rz 1.15 kOhm:
+   iz_thd_dbc -40, -43 and -37 dBc, and 0.5 degrees more lag than the 0.5 um mirrors. With the
+   extracted core, ac500 gave Q of 4.58, 3.69 and 5.89 at tt, ss_cold and ff_hot and 4.11 to
+   5.33 over the 10 samples at tt, with no failed operating point (ss_cold still needs the
+   transient fallback at 13 of 15 VB steps). Rz was then set back to about 930 Ohm
+   (rppd 2 um x 7 um) to centre Q between ss_cold and ff_hot. This is kept, and its figures are
+   in the results of the whole run.
+
+The loops bench gave a worst overshoot of 16.8% (cdba_peak at ss_cold) with attempt 3, against
+13.6% before.
+
+With attempt 3, sample 9 failed its operating point at one VB of the search: Newton, gmin
+stepping and source stepping failed, and ngspice's transient operating point blew up to NaN.
+The DC solution there is ordinary (w nodes 50 mV from VW0), and a DC sweep of VB through it
+converges at every step. Tighter iteration limits, gmin, KLU, nodesets and other transient
+operating-point steps moved the failure to another VB but did not remove it.
 
 ## The test-mode oscillation decayed at tt and ss_cold
 
