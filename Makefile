@@ -30,3 +30,4 @@ clean:
 include mk/logic.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/model.mk

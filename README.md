@@ -64,9 +64,9 @@ Q = 1/(2 pi f0 Cs R).
 The figures below come from the whole `.ci/run` of 2026-12-24 on a clean clone at commit 730453b.
 Every row simulates the extracted netlist of the drawn core (`gyrator_core`) with the rest of the
 filter on its schematic, with estimated wire loads outside the core. The VB search sets
-f0 = 500 kHz for the rows at 500 kHz. Rows not shown (the model and the counter's flow) are not
-built yet and stand in `signoff/pending`, as does every missed row. The counter's bench came
-later and is described under "The counter's bench".
+f0 = 500 kHz for the rows at 500 kHz. Rows not shown (the counter's flow) are not built yet and
+stand in `signoff/pending`, as does every missed row. The counter's bench and the model came
+later; the model's figures come from `signoff sim signoff/bpf.toml model` at each corner.
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -85,6 +85,8 @@ later and is described under "The counter's bench".
 | cdba_rin | at most 1590 Ohm | 17.6 | 25.2 | 14.4 | met |
 | lu_b, wide_spacing | no violation | 0, 0 | - | - | met |
 | noise | at most 100 uVrms (stretch) | 369 | 334 | 398 | missed (stretch) |
+| model_f0 | at most 3 % | 0.069 | 0.056 | 0.089 | met (`signoff sim`) |
+| f0_linearity | at most 5 % (stretch) | 1.68 | 0.69 | 1.96 | met (`signoff sim`) |
 
 | mismatch row, 10 samples at tt | specification | least | greatest | status |
 |---|---|---|---|---|
@@ -104,7 +106,10 @@ errors in the kit's deck, an LVS match, an area of 13,381 um2 and an input resis
 24 Ohm against 1590 Ohm. The layout rule script finds no LU.b or wide-spacing violation. The
 planted faults `mrc2_orientation` (a negative inductor, caught by `function_tt`) and
 `core_missing_tie` (a row of the core without its substrate ties, caught by `lu_b`) are run by
-the same CI run.
+the same CI run. The third, `cdba_output_mirror` (a 4:5 output mirror in every CDBA, which moves
+the filter's nodes off VCM where the model characterised its blocks), was added later. It was
+checked by applying its patch to a copy, rebuilding the core and running `signoff sim
+signoff/bpf.toml model --corner tt`, which gave `model_f0` = 8.4 %, and not by a whole faults run.
 
 The levels of the second cut, the attempts on the missed rows and the crossing runs are in
 `doc/design_notes.md` and `doc/crossings.md`.
@@ -151,12 +156,13 @@ make check    # installs, builds, runs the Python tests and both whole signoff r
 
 `make check` is the test command that CI runs (`.ci/run`). It runs `signoff/gyrator_core.toml`
 (the drawn core alone: DRC, LVS and its input resistance) and then `signoff/bpf.toml`. Python
-packages are numpy, pytest and klayout.
+packages are numpy, scipy, pytest and klayout.
 
-Two records run outside CI and take long: `make crossings` runs the shortest bench of each block
+Three records run outside CI and take long: `make crossings` runs the shortest bench of each block
 at the crossing corners and writes `doc/crossings.md`, and `make rshunt` compares `ac500` with and
-without the ngspice option `rshunt=1e12`. `make gds` builds the core's GDS under `build/gds/`, and
-`make layout-png` redraws `doc/gyrator_core_layout.png`.
+without the ngspice option `rshunt=1e12`. `make model-record` compares the model with the
+whole filter at 8 points of the tuning curve at each corner (`doc/model.md`). `make gds` builds the
+core's GDS under `build/gds/`, and `make layout-png` redraws `doc/gyrator_core_layout.png`.
 
 ## Layout of the repository
 
@@ -168,5 +174,6 @@ without the ngspice option `rshunt=1e12`. `make gds` builds the core's GDS under
 | `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture, the VB search and the counter; `benches/crossings.toml` adds the crossing corners |
 | `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`, `logic_bench.py`) and the records (`crossings.py`) |
 | `signoff/` | the configurations (the filter and the drawn core), the locked limits and the pending list |
+| `model/` | the filter model, its block decks and its bench (`bench.py`), and the tuning-curve record |
 | `tests/` | Python tests, their cases, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the crossing record and the layout plot |
+| `doc/` | design review, design notes, the model, the crossing record and the layout plot |

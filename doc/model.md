@@ -1,0 +1,70 @@
+# Filter model
+
+The model in `model/` predicts f0, Q and peak gain of the filter over 64 VB points from small-signal
+figures of its blocks, taken at the same corner as the rest of the sign-off run. It is checked
+against the whole filter's AC response by the `model` bench, which feeds the rows `model_f0` and
+`f0_linearity`.
+
+## Block sweeps
+
+You get the block figures from a copy of the top in which the resonator is opened. Cs, R, C and
+Rz are taken out of the top, nodes A, B and C are brought out and held at VCM by voltage sources,
+and 0 V sources sit at the ports of MRC2, MRC4 and the core's sense inputs. The extracted core,
+the bias block, the output amplifier, the test mode and the wire loads stay as in the filter.
+One ngspice run sweeps VB over 64 points from `vb_min` to `vb_max`, and at each point drives each
+held node in turn with 1 V AC at five frequencies from 20 kHz to 4.02 MHz. A second run measures
+the resonator passives alone, and a first one finds the operating point whose node voltages serve
+as nodesets for the sweep.
+
+| figure | meaning |
+|---|---|
+| `g_a`, `g_b` | current into node C per volt on w2 and on w3 (through MRC1 and MRC3 and CDBA1) |
+| `g1_a`, `g1_b` | current into nodes A and B per volt on w1 (through MRC2, MRC4 and CDBA2, CDBA3) |
+| `mrcN_g`, `mrcN_gs` | differential and common output conductance of an MRC into its CDBA inputs |
+| `rin_*` | CDBA input resistance, from the input's voltage over the MRC current into it |
+| `aw1` to `aw3` | w buffer gain with its real MRC loads |
+| `zw1` to `zw3` | w buffer output impedance at 1 MHz |
+| `gz_*`, `c_*` | conductance and capacitance that the blocks and wire loads put on nodes A, B and C |
+| `cs`, `c`, `r`, `rz` | resonator passives, each simulated alone |
+
+The signs of the textbook gyrator are taken out, so all four gyration conductances are near g.
+
+## Equations
+
+With vC on the integrating capacitor and s = j 2 pi f, the model solves
+
+```
+node A:  (s Cs + yA) vA - G1a vC = s Cs vIN
+node B:  (1/R + yB) vB + G1b vC = 0
+node C:  (s C / (1 + s C Rz) + yC) vC + Ga vA - Gb vB = 0
+```
+
+where Ga = g_a aw2, Gb = g_b aw3, G1a = g1_a aw1 and G1b = g1_b aw1, and OUT is vB times the output
+amplifier's gain. Every figure is interpolated linearly in frequency between the swept points.
+f0 is the peak of OUT over IN, and Q is f0 over the distance between the half-power frequencies,
+as the measurement code defines them for the benches. With ideal blocks the equations reduce to
+the series RLC, f0 = g/(2 pi sqrt(C Cs)) and Q = sqrt(C/Cs)/(g R), and the unit tests hold them to
+that within 1e-9.
+
+## Running it
+
+`signoff sim signoff/bpf.toml model --corner tt` runs the bench at one corner in about two
+minutes. It prints the figures above for the VB point nearest 500 kHz, and for the curve points
+nearest 250 kHz, 500 kHz and 1 MHz it prints the model's and the whole filter's f0, Q and peak
+gain. `f0_error_pct` is the worst f0 difference of the three, in % of the transistor f0.
+`f0_linearity_pct` is the largest distance of the model's f0 from its least-squares line in VB,
+over the points that tune 250 kHz to 1 MHz, in % of f0 at that point. The run folder holds the
+64-point curve as `model_tuning.csv`.
+
+`make model-record` runs the same bench at tt, ss_cold and ff_hot with the whole filter simulated
+at 8 curve points spread over 250 kHz to 1 MHz, and writes `build/records/model/model_tuning.csv`
+and the run times in `build/records/model/runs.csv`.
+
+## Limits
+
+The blocks are characterised with nodes A, B and C at VCM. A DC current left on a z node moves
+the filter's own nodes off VCM, where the MRCs no longer have the g that was measured, so the
+model is valid only while those offsets stay small. The planted fault `cdba_output_mirror`
+(a 4:5 output mirror in every CDBA) shows this: at tt it leaves node A 0.49 V off VCM at the
+250 kHz setting and the model's f0 8.4% from the transistors'. Output noise and THD over an
+amplitude sweep are not part of the model yet.
