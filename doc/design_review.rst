@@ -190,30 +190,35 @@ bench is named, and say whether they come from the schematic or the extracted co
    * - DR-17
      - Passives move Q by 0.83 and 1.22, which leaves little room for a shift of the active loss.
      - blocks q_500k at ss_cold and ff_hot
-     - Rz (about 700 Ohm) in series with C cancels about half of the loop lag, and R was set so that
-       Q is near 4.7 at tt.
-     - ``ac500`` at every corner (Q 3.78 to 5.89 on the schematic).
+     - Rz in series with C cancels part of the loop lag, and R was set so that Q is near 4.7 at
+       tt. With the longer CDBA mirrors (DR-18) Rz is about 930 Ohm.
+     - ``ac500`` at every corner: Q 4.73, 3.81 and 6.10 (whole run at commit d49f2c2, extracted
+       core).
    * - DR-18
      - One-sided MRC drive puts Gs v into both CDBA inputs, so path mismatch enters Q about
        7 times through CDBA1.
      - blocks q_500k_mismatch
-     - Not fixed. Differential MRC drive was built and removed again (loop lag and stability, see
-       the design notes); the mirror-area cure is not built.
-     - ``q_500k_mismatch`` (pending).
+     - Fixed by path match. ``make contributors`` ranked the three CDBAs' paths first (sigma Q
+       17.9%, 7.7% and 6.0% against 19.1% for all devices). The mirrors' Vt roll-off at
+       L = 0.5 um made the path mismatch 4% (sigma); NMOS mirrors at 40/2 um and PMOS at 20/1 um
+       bring it near 1% at no current, and Rz pays for their lag. Four attempts are in the design
+       notes.
+     - ``q_500k_mismatch``: 4.24 to 5.53 over 10 samples at tt (whole run at commit d49f2c2,
+       extracted core).
    * - DR-19
      - CDBA3's path mismatch passes MRC4's 2f common current into OUT.
      - blocks thd_500k_mismatch
-     - Not fixed, for the reason of DR-18.
-     - ``thd_500k_mismatch`` (pending).
+     - Reduced by the same path match: the worst sample went from -25.5 to -28.0 dBc. The row is
+       still missed, because THD without mismatch is already -29 to -36 dBc (thd_500k).
+     - ``thd_500k_mismatch`` (pending): -33.3 to -28.0 dBc, same run.
    * - DR-20
      - At vb_max a gyration conductance can pass through zero in a mismatch sample.
      - blocks f0_low_mismatch
-     - Partly fixed. VB reaches the MRC gates through a 72/73 divider, so at vb_max they sit
-       90 mV below VA and g stays near 10 uS; 9 of 10 samples then resonate at 118 to 235 kHz
-       (``tuning`` with 10 samples at tt, 2026-12-24). One sample still runs its w nodes to a
-       rail, because the path mismatch itself is not reduced. ``tuning`` prints ``w_offset_mv``,
-       the worst DC offset of the w nodes from X at vb_max.
-     - ``f0_low_mismatch`` (pending); ``tuning``'s ``w_offset_mv``.
+     - Fixed. VB reaches the MRC gates through a 72/73 divider, so at vb_max they sit 90 mV below
+       VA and g stays near 10 uS, and the path match of DR-18 keeps the w nodes near X.
+       ``tuning`` prints ``w_offset_mv``, the worst DC offset of the w nodes from X at vb_max.
+     - ``f0_low_mismatch``: 171 to 214 kHz over 10 samples at tt, every sample resonant (same
+       run).
 
 Repairs from the second review of the plan
 ------------------------------------------

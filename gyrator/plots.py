@@ -1,0 +1,192 @@
+# Datasheet plots
+
+"""Draw the datasheet's curves from the run folders of a whole signoff run and of the records.
+
+    python3 -m gyrator.plots [--run build/signoff/bpf] [--thd build/records/thd_sweep]
+                             [--tuning build/records/model/model_tuning.csv] [--out doc]
+
+Each plot is skipped with a message when its run folder is missing, and the script then exits
+with status 1, so that a datasheet is never drawn from part of its runs.
+"""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from gyrator import measure
+from gyrator.measure import MeasureError
+from gyrator.post import ac_response, read_sweep, real_vector
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+SIZE = (5.2, 3.4)
+
+
+def figure():
+    fig, axis = plt.subplots(figsize=SIZE, dpi=110)
+    axis.grid(True, which="both", color="#dddddd", linewidth=0.6)
+    return fig, axis
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"plots: wrote {path}")
+
+
+def figures_of(folder):
+    """The name = number lines of a run folder's logs."""
+    values = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = folder / log
+        if path.exists():
+            for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M):
+                try:
+                    values[name] = float(value)
+                except ValueError:
+                    pass
+    return values
+
+
+# Response at 500 kHz
+
+def response(run, out):
+    fig, axis = figure()
+    for corner in CORNERS:
+        path = run / "spec" / "ac500" / corner / "ac500.txt"
+        freq, h = ac_response(str(path), "v(out)", "v(in)")
+        peak = measure.peak_response(freq, h)
+        axis.semilogx(freq / 1e3, 20 * np.log10(np.abs(h)), color=COLOURS[corner],
+                      label=f"{corner}, Q = {peak.q:.2f}")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("OUT / IN (dB)")
+    axis.set_ylim(-30, 5)
+    axis.legend(fontsize=8)
+    save(fig, out / "response_500k.png")
+
+
+# Wake-up envelope
+
+def wakeup(run, out):
+    fig, axis = figure()
+    for corner in CORNERS:
+        record = read_sweep(str(run / "spec" / "wakeup" / corner / "wakeup.txt"), "time")
+        t = record.scale
+        v = real_vector(record, "v(out)")
+        edges = np.arange(t[0], t[-1], 2e-6)
+        middle, swing = [], []
+        for start in edges[:-1]:
+            window = (t >= start) & (t < start + 2e-6)
+            if window.sum() > 2:
+                middle.append((start + 1e-6) * 1e6)
+                swing.append((v[window].max() - v[window].min()) * 1e3)
+        axis.plot(middle, swing, color=COLOURS[corner], marker=".", label=corner)
+    axis.axvline(2, color="grey", linestyle=":")
+    axis.set_xlabel("time (us), EN rises at 2 us")
+    axis.set_ylabel("OUT peak to peak (mV)")
+    axis.legend(fontsize=8)
+    save(fig, out / "wakeup.png")
+
+
+# Test-mode code against AC f0
+
+def test_code(run, out):
+    fig, axis = figure()
+    folders = sorted((run / "spec" / "testmode").glob("*"))
+    for folder in folders:
+        values = figures_of(folder)
+        if "f_ac_khz" not in values or "f_code_khz" not in values:
+            continue
+        corner = folder.name.split("_sample")[0]
+        sample = "_sample" in folder.name
+        axis.plot(values["f_ac_khz"], values["f_code_khz"], marker="o" if not sample else "x",
+                  color=COLOURS.get(corner, "grey"), linestyle="none",
+                  label=None if sample else corner)
+    span = np.array([440, 560])
+    axis.plot(span, span, color="grey", linewidth=0.8)
+    axis.fill_between(span, span * 0.95, span * 1.05, color="#eeeeee")
+    axis.set_xlabel("AC f0 (kHz)")
+    axis.set_ylabel("f0 from the code (kHz)")
+    axis.legend(fontsize=8, title="x: mismatch samples at tt", title_fontsize=7)
+    save(fig, out / "test_code.png")
+
+
+# THD against amplitude
+
+def thd_sweep(folder, out):
+    fig, axis = figure()
+    for corner in CORNERS:
+        points = []
+        for run in sorted(folder.glob(f"spec/thd/{corner}_vin_pk_*")):
+            values = figures_of(run)
+            amplitude = re.search(r"_vin_pk_([\d.e-]+)$", run.name)
+            if "thd_dbc" in values and amplitude:
+                points.append((2e3 * float(amplitude.group(1)), values["thd_dbc"]))
+        if points:
+            points.sort()
+            axis.plot(*zip(*points), color=COLOURS[corner], marker="o", label=corner)
+    axis.axhline(-40, color="grey", linestyle=":")
+    axis.set_xlabel("input at 500 kHz (mVpp)")
+    axis.set_ylabel("THD at OUT (dBc)")
+    axis.legend(fontsize=8)
+    save(fig, out / "thd_amplitude.png")
+
+
+# Tuning curve
+
+def tuning(path, out):
+    rows = list(csv.DictReader(open(path)))
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
+    fig, axis = figure()
+    for corner in CORNERS:
+        model = sorted((float(r["vb_v"]), float(r["model_f0_khz"])) for r in rows if r["corner"] == corner)
+        spice = sorted((float(r["vb_v"]), float(r["transistor_f0_khz"])) for r in rows
+                       if r["corner"] == corner and r.get("transistor_f0_khz"))
+        if model:
+            axis.plot(*zip(*model), color=COLOURS[corner], label=f"{corner}, model")
+        if spice:
+            axis.plot(*zip(*spice), color=COLOURS[corner], marker="o", linestyle="none",
+                      label=f"{corner}, transistors")
+    axis.set_xlabel("VB (V)")
+    axis.set_ylabel("f0 (kHz)")
+    axis.set_yscale("log")
+    axis.legend(fontsize=7)
+    save(fig, out / "tuning.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--run", default="build/signoff/bpf")
+    parser.add_argument("--thd", default="build/records/thd_sweep")
+    parser.add_argument("--tuning", default="build/records/model/model_tuning.csv")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    run = Path(args.run)
+
+    failed = []
+    jobs = [("response", response, run), ("wakeup", wakeup, run), ("test_code", test_code, run),
+            ("thd_amplitude", thd_sweep, Path(args.thd)), ("tuning", tuning, Path(args.tuning))]
+    for name, draw, source in jobs:
+        try:
+            if not source.exists():
+                raise MeasureError(f"{source} is missing")
+            draw(source, out)
+        except (MeasureError, OSError, KeyError, ValueError) as error:
+            print(f"plots: {name} not drawn: {error}", file=sys.stderr)
+            failed.append(name)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -257,8 +257,14 @@ headroom, found in these attempts (cdba bench at tt, ss_cold and ff_hot on the s
    extracted core, ac500 gave Q of 4.58, 3.69 and 5.89 at tt, ss_cold and ff_hot and 4.11 to
    5.33 over the 10 samples at tt, with no failed operating point (ss_cold still needs the
    transient fallback at 13 of 15 VB steps). Rz was then set back to about 930 Ohm
-   (rppd 2 um x 7 um) to centre Q between ss_cold and ff_hot. This is kept, and its figures are
-   in the results of the whole run.
+   (rppd 2 um x 7 um) to centre Q between ss_cold and ff_hot. This is kept.
+
+The whole `signoff run signoff/bpf.toml` at commit d49f2c2 (2026-12-24, extracted core) then
+gave Q of 4.73, 3.81 and 6.10 at tt, ss_cold and ff_hot, and 4.24 to 5.53 over the 10 samples.
+f0 at vb_max ran from 171 to 214 kHz, with every sample resonant. THD over the samples ran from
+-33.3 to -28.0 dBc (-35.4 to -25.5 before), and the test-mode code error from 1.19% to 6.39%,
+with 2.98% at tt and no mismatch. The enabled current is 660 uA at tt, and the power-down
+current at ff_hot, 85 C and 3.6 V rose from 0.015 to 0.16 uA with the larger mirrors.
 
 The loops bench gave a worst overshoot of 16.8% (cdba_peak at ss_cold) with attempt 3, against
 13.6% before.
@@ -308,3 +314,15 @@ extracted core). The figures agree within 0.05% (Q 4.7261 against 4.7240 at tt, 
 at ss_cold and ff_hot in both), and VB for 500 kHz agrees to the last printed digit. The option
 changes run time only: without it ac500 took 379 s instead of 97 s at tt and 287 s instead of
 124 s at ss_cold, because more operating points needed stepping. It stays.
+
+## Operating points at ss_cold
+
+With the longer mirrors and the extracted core, Newton, gmin stepping and source stepping missed
+the whole filter's operating point at 13 to 15 of the 15 VB steps of a search at ss_cold, and
+ngspice settled them by its transient fallback. In the whole run at commit d49f2c2 that transient
+failed once ("timestep too small") in the wakeup bench's search, and the row had no figure. The
+schematic at the same corner needed no fallback. Setting the simulator option cshunt=1e-15
+(1 fF from every node to ground, far below the nodes' own capacitance) let the same failing deck
+finish, and `signoff sim` at ss_cold then needed the fallback at 1 to 3 steps a bench. The
+figures of the next whole run are compared with those above in the README.
+
