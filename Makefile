@@ -1,6 +1,7 @@
 # comet-gyrator build
 
 TT_BENCHES := tuning ac500 function thd wakeup supply powerdown loops cdba testmode
+DEMO_JOBS ?= 8
 
 .PHONY: all setup demo test signoff check clean
 
@@ -10,10 +11,9 @@ setup:
 	bash .ci/install
 
 demo: setup all
-	@for bench in $(TT_BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/bpf.toml $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
-	done
+	signoff sim signoff/bpf.toml $(TT_BENCHES) --corner tt --samples 0 -j $(DEMO_JOBS) --out build/demo \
+	  | grep -v '^row '
+	python3 -m gyrator.results --run build/demo --corners tt
 
 test: all
 	python3 -m pytest -q tests
