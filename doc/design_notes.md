@@ -323,6 +323,8 @@ ngspice settled them by its transient fallback. In the whole run at commit d49f2
 failed once ("timestep too small") in the wakeup bench's search, and the row had no figure. The
 schematic at the same corner needed no fallback. Setting the simulator option cshunt=1e-15
 (1 fF from every node to ground, far below the nodes' own capacitance) let the same failing deck
-finish, and `signoff sim` at ss_cold then needed the fallback at 1 to 3 steps a bench. The
-figures of the next whole run are compared with those above in the README.
+finish. `signoff sim` at ss_cold with the option (ac500, tuning, wakeup, stability, noise and
+powerdown, extracted core) then finished every run, though ac500, noise and wakeup still needed
+the fallback at 13 or 14 of their search's steps. Q at ss_cold came out 3.8126 against 3.8107
+without the option, and wake-up 6 us in both.
 
