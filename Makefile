@@ -5,7 +5,7 @@ DEMO_JOBS ?= 8
 
 .PHONY: all setup demo test signoff check clean
 
-all: logic gds
+all: logic gds logic-flow logic-spice
 
 setup:
 	bash .ci/install

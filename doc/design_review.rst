@@ -127,9 +127,10 @@ Cases from the second review
      - The power-down row cannot see the counter's leakage or its running clock, since the
        counter runs in co-simulation with no supply current.
      - risks idd_powerdown
-     - Not fixed. The bench runs CLK at 10 MHz during power-down, but the counter's own
-       current is not counted until its routed netlist exists.
-     - Still open, listed in ``signoff/pending``.
+     - The power-down bench now runs the routed counter at transistor level with CLK at
+       10 MHz, and counts its VDDL current. The row is then missed (4.46 uA at tt, 7.65 uA at
+       ff_hot), since the counter's leakage and its ungated clock branch draw more than 1 uA.
+     - ``powerdown`` at every corner; the miss is listed in ``signoff/pending``.
    * - R2-3
      - Cycling EN with TEST high resumes an old count and reports a false code with VALID.
      - wrong code

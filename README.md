@@ -41,7 +41,7 @@ Q = 1/(2 pi f0 Cs R).
 | testmode | `circuits/testmode.spice` | limiter, MRC5 and start-up kick |
 | slicer | `circuits/slicer.spice` | AC-coupled self-biased slicer with hysteresis, output on VDDL |
 | lvlshift | `circuits/lvlshift.spice` | EN and TEST down-shift to VDDL, first inverter on VDD |
-| fcount | `rtl/fcount.sv`, `circuits/fcount_a.spice` | period counter, run in ngspice through d_cosim and Icarus |
+| fcount | `rtl/fcount.sv`, `circuits/fcount_a.spice`, `flow/` | period counter, run in ngspice through d_cosim and Icarus, and routed in sg13g2_stdcell by the OpenROAD flow |
 | bpf | `circuits/bpf.spice` | the analog top with Cs, C (cap_cmim) with its lead resistor Rz, R (rppd), and estimated wire loads outside the drawn core |
 
 ## Ports
@@ -64,9 +64,7 @@ Q = 1/(2 pi f0 Cs R).
 The figures below come from the whole `.ci/run` of 2026-12-24 on a clean clone at commit 730453b.
 Every row simulates the extracted netlist of the drawn core (`gyrator_core`) with the rest of the
 filter on its schematic, with estimated wire loads outside the core. The VB search sets
-f0 = 500 kHz for the rows at 500 kHz. Rows not shown (the counter's flow) are not built yet and
-stand in `signoff/pending`, as does every missed row. The counter's bench and the model came
-later; the model's figures come from `signoff sim signoff/bpf.toml model` at each corner.
+f0 = 500 kHz for the rows at 500 kHz. Every missed row stands in `signoff/pending`.
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -76,7 +74,7 @@ later; the model's figures come from `signoff sim signoff/bpf.toml model` at eac
 | thd_500k | at most -40 dBc | -32.5 | -39.4 | -29.3 | missed |
 | wakeup | at most 25 us | 8 | 6 | 10 | met |
 | idd_enabled | at most 700 uA | 665 | - | - | met |
-| idd_powerdown | at most 1 uA | 0.0068 | 0.0122 | 0.0147 | met |
+| idd_powerdown | at most 1 uA | 0.0068 | 0.0122 | 0.0147 | met without the counter's current (see below) |
 | test_code | at most 5 % | 2.40 | 1.78 | 2.37 | met |
 | function_tt | -1.5 to 0.5 dB | 0.063 | - | - | met |
 | function_corners | -2 to 1 dB | 0.063 | -0.061 | 0.223 | met |
@@ -111,6 +109,11 @@ the filter's nodes off VCM where the model characterised its blocks), was added 
 checked by applying its patch to a copy, rebuilding the core and running `signoff sim
 signoff/bpf.toml model --corner tt`, which gave `model_f0` = 8.4 %, and not by a whole faults run.
 
+The power-down bench has since taken in the routed counter at transistor level. With it,
+`signoff sim signoff/bpf.toml powerdown` gives 4.46 uA at tt, 3.30 uA at ss_cold and 7.65 uA
+at ff_hot, so idd_powerdown is missed and listed in `signoff/pending`. This has not yet been
+through a whole CI run.
+
 The levels of the second cut, the attempts on the missed rows and the crossing runs are in
 `doc/design_notes.md` and `doc/crossings.md`.
 
@@ -140,10 +143,39 @@ count at zero after each group, so every code but the first is one cycle short. 
 copy and run through the same bench, it gave 83,649 failures. The faults check of a whole
 signoff run has not run it yet.
 
+## Counter layout
+
+`make logic-flow` takes `rtl/fcount.sv` through the stock OpenROAD-flow-scripts flow for
+ihp-sg13g2 and keeps its results, logs, reports and objects under `build/flow/`. It runs every
+stage afresh whenever the RTL or `flow/` changes, and takes about 70 s on two threads
+(`FLOW_CORES`). `make all` builds it, so the `logic_flow` bench only reads the flow's reports,
+and fails when they are missing, unreadable or older than the RTL or `flow/`.
+
+Synthesis maps the clock gate (the `always_latch` and the AND that follows it) onto the kit's
+sg13g2_lgcp_1. A Yosys `extract` step replaces the latch and AND that match the cell's function
+and stops unless exactly one gate is found and no latch is left. The RTL and its Icarus build
+are unchanged.
+
+The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5%
+derate, early and late, set in the SDC. OSC, EN, TEST and RST_N are asynchronous, so the SDC
+bounds them at one clock period with no hold check instead of giving them input delays. CODE and
+VALID have an output delay of 20 ns. The final stage writes the worst slack of each corner
+(`6_corners.rpt`) and the constraints as the timer holds them (`6_timing.sdc`).
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 78.45 ns | 79.21 ns |
+| worst hold slack | 0.373 ns | 0.126 ns |
+
+Detailed routing ends with no violation. `make logic-spice` writes the routed netlist as a
+SPICE subcircuit with the kit's cell netlists (`build/logic/fcount.spice`) for the power-down
+bench. The other benches keep the co-simulated counter.
+
 ## Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45,
-Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Only `SIGNOFF PASS` on the last line of
+Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (default
+`/opt/orfs/flow`, with its Yosys and OpenROAD) and the IHP SG13G2 kit under `PDK_ROOT`. Only `SIGNOFF PASS` on the last line of
 `signoff run signoff/bpf.toml` is signed off. While rows of `signoff/pending` remain, the run ends
 with `SIGNOFF OPEN`, and every row it lists is unmet or not built yet.
 
@@ -171,8 +203,10 @@ core's GDS under `build/gds/`, and `make layout-png` redraws `doc/gyrator_core_l
 | `circuits/` | one SPICE subcircuit a block |
 | `layout/` | the Magic script of the drawn core, the layout rule script and the layout plot |
 | `rtl/` | the counter, its reference model and its bench |
-| `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture, the VB search and the counter; `benches/crossings.toml` adds the crossing corners |
-| `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`, `logic_bench.py`) and the records (`crossings.py`) |
+| `flow/` | the counter's OpenROAD flow settings, constraints and clock-gate mapping |
+| `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture and the VB search; `benches/crossings.toml` adds the crossing corners |
+| `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`, `logic_bench.py`, `logic_flow.py`, `routed_spice.py`), the records (`crossings.py`, `contributors.py`) and the result tables and plots (`results.py`, `plots.py`) |
+| `model/` | the Python model of the filter and its bench |
 | `signoff/` | the configurations (the filter and the drawn core), the locked limits and the pending list |
 | `model/` | the filter model, its block decks and its bench (`bench.py`), and the tuning-curve record |
 | `tests/` | Python tests, their cases, and the planted faults in `tests/faults/` |

@@ -59,8 +59,9 @@ with about an 8 us time constant and settles at 120 mVpp at OUT.
 
 Icarus runs once per ngspice process, so any deck with a second analysis voided the run with a
 co-simulator warning. The counter is therefore not part of the analog top: `bpf` exposes OSC,
-ENL and TESTL, and only single-transient benches (test mode, power-down) instantiate `fcount_a`.
-The test-mode bench is a short script that runs the VB search and the counter in two decks.
+ENL and TESTL, and only the test-mode bench instantiates `fcount_a`. It is a short script that
+runs the VB search and the counter in two decks. The power-down bench instantiates the routed
+counter at transistor level instead (see below).
 signoff rewrites `$ROOT` only in decks and the files they include, so `fcount_a` is included and
 not listed as a cell.
 
@@ -328,3 +329,29 @@ powerdown, extracted core) then finished every run, though ac500, noise and wake
 the fallback at 13 or 14 of their search's steps. Q at ss_cold came out 3.8126 against 3.8107
 without the option, and wake-up 6 us in both.
 
+## The counter's power-down current (open)
+
+The power-down bench runs the routed counter at transistor level (`build/logic/fcount.spice`,
+written by `make logic-spice` from the flow's final netlist), so its VDDL current is part of
+ipd_ua. With EN low and CLK at 10 MHz, at 85 C and 3.6 V, ipd_ua is 4.46 uA at tt, 3.30 uA at
+ss_cold and 7.65 uA at ff_hot, against 1 uA in the specification. Before the change the same
+bench gave 0.0068 uA at tt and 0.151 uA at ff_hot (`signoff sim`, not a CI run).
+
+Two parts make up the counter's current. Its leakage at the operating point, with CLK low, is
+0.26 uA at tt and 1.75 uA at ff_hot, so at ff_hot the leakage alone is past the row. The rest is
+the clock, which still runs into the EN and TEST synchronisers and the clock gate while EN is
+low: the ungated branch holds nine sg13g2_buf_4, of which three are delay buffers that the
+clock tree builder adds to match the gated branch's latency (`-delay_buffer_derate 0` did not
+remove them). Cures not yet tried are a VDDL switch for the counter in power-down, and an ENL gate
+at the clock root ahead of the synchronisers, which changes the RTL.
+
+The counter's rail ramps up from VDDL over the first microsecond of the run, because with its
+37 flip-flops powered the operating point failed at ss_cold (gmin and source stepping and the
+transient fallback). VDDL is averaged over the last ten clock periods only, with the clock
+started 1.1 us before the end, since each period at transistor level takes about ten seconds
+to simulate.
+
+With the counter's transistors in the deck, the VDD part of ipd_ua at ff_hot fell from 151 nA to
+18.5 nA with the counter's rail at VDDL from the start, and to 25.4 nA with the ramp. A run of the same deck without any counter gave a VDD current that decays from 345 nA at
+0.1 us to 124 nA at 10 us, so at ff_hot the VDD figure depends on the operating point that
+ngspice finds in power-down. This was not pursued further.
