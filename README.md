@@ -190,11 +190,15 @@ make check    # installs, builds, runs the Python tests and both whole signoff r
 (the drawn core alone: DRC, LVS and its input resistance) and then `signoff/bpf.toml`. Python
 packages are numpy, scipy, pytest and klayout.
 
-Three records run outside CI and take long: `make crossings` runs the shortest bench of each block
-at the crossing corners and writes `doc/crossings.md`, and `make rshunt` compares `ac500` with and
-without the ngspice option `rshunt=1e12`. `make model-record` compares the model with the
-whole filter at 8 points of the tuning curve at each corner (`doc/model.md`). `make gds` builds the
-core's GDS under `build/gds/`, and `make layout-png` redraws `doc/gyrator_core_layout.png`.
+Records that take too long for CI are make targets. `make crossings` runs the shortest bench of
+each block at the crossing corners and writes `doc/crossings.md`, and `make rshunt` compares
+`ac500` with and without the ngspice option `rshunt=1e12`. `make contributors` ranks the device
+groups by their share of the mismatch spread. `make model-record` compares the model with the
+whole filter at 8 points of the tuning curve at each corner (`doc/model.md`), and
+`make thd-sweep` sweeps the 500 kHz tone from 50 to 400 mVpp. `make plots` draws the datasheet's
+curves from the last whole run and those records; it needs matplotlib, which CI does not
+install. `make gds` builds the core's GDS under `build/gds/`, and `make layout-png` redraws
+`doc/gyrator_core_layout.png`.
 
 ## Layout of the repository
 
@@ -206,8 +210,7 @@ core's GDS under `build/gds/`, and `make layout-png` redraws `doc/gyrator_core_l
 | `flow/` | the counter's OpenROAD flow settings, constraints and clock-gate mapping |
 | `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture and the VB search; `benches/crossings.toml` adds the crossing corners |
 | `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`, `logic_bench.py`, `logic_flow.py`, `routed_spice.py`), the records (`crossings.py`, `contributors.py`) and the result tables and plots (`results.py`, `plots.py`) |
-| `model/` | the Python model of the filter and its bench |
 | `signoff/` | the configurations (the filter and the drawn core), the locked limits and the pending list |
 | `model/` | the filter model, its block decks and its bench (`bench.py`), and the tuning-curve record |
 | `tests/` | Python tests, their cases, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the model, the crossing record and the layout plot |
+| `doc/` | the datasheet and its plots, the design review, the design notes, the model and the crossing record |

@@ -1,0 +1,160 @@
+# comet-gyrator datasheet
+
+comet-gyrator is an inductorless band-pass filter for the readout channel of a duty-cycled
+resonant-sensor chip on IHP SG13G2. It is a series RLC resonator whose inductor is synthesised
+by a gyrator of three current differencing buffered amplifiers (CDBAs) and four MOS resistive
+circuits (MRCs) around one grounded capacitor. You tune its centre frequency f0 from 250 kHz to
+1 MHz with one voltage, VB, and Q is about 5 at 500 kHz. A production test mode turns the
+resonator into an oscillator, and a counter measures its period against a 10 MHz clock.
+
+The technique follows A. U. Keskin and E. Hancioglu, "CDBA-Based Synthetic Floating Inductance
+Circuits with Electronic Tuning Properties", ETRI Journal, vol. 27, no. 2, 2005 (sections II and
+IV).
+
+## Block diagram
+
+```
+ IN --[Cs 10p]-- A ========= floating inductor L = C/g^2 ========= B --[R 7.3k]-- VCM
+                 |                                                 |
+     CDBA2 (z = A, w2) <-- MRC2 -- w1 -- MRC4 --> CDBA3 (z = B, w3) +--> outamp --> OUT --> slicer --> OSC
+                 |                 |                                |
+               MRC1 --> CDBA1 (z = C, w1) <-- MRC3 -----------------+
+                            |
+                     [Rz 0.93k + C 10p]
+                            |
+                           VSS        test mode: limiter and MRC5 add +g5 vC into node C
+```
+
+The input drives Cs, the gyrator joins nodes A and B, and R returns B to VCM. The voltage across
+R is the band-pass output, which the output amplifier copies to OUT. With g1 = g2 = g,
+
+```
+f0 = g / (2 pi sqrt(C Cs))        Q = sqrt(C / Cs) / (g R)
+```
+
+so f0 is linear in g and Q falls as 1/f0. Each MRC is a quad of equal triode NMOS whose gates
+sit at VA and at VB scaled by 72/73; VB sets g. Rz in series with C gives a phase lead that
+cancels most of the CDBAs' loop lag, which would otherwise act as a negative loss. CDBA1 with
+MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
+
+![Drawn core](gyrator_core_layout.png)
+
+## Ports
+
+| port | domain | use |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | analog supply |
+| VDDL | 1.2 V | slicer output stage, down-shifters and counter |
+| IN | analog | input, AC-coupled by Cs; source impedance at most 100 Ohm; driven or AC-grounded in test mode |
+| OUT | analog | band-pass output at the VCM level (about 1.75 to 1.86 V); load up to 5 pF |
+| VA | analog | MRC reference gate, 3.0 V |
+| VB | analog | tuning voltage, 1.8 to 2.95 V; draws about 15 uA while EN is high |
+| IBIAS | analog | 10 uA reference current drawn from VDD |
+| EN, TEST | 3.3 V logic | enable and production test mode; they switch between 1.3 and 1.6 V |
+| OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted EN and TEST, to the counter |
+| CLK, RST_N | VDDL logic | 10 MHz counter clock and active-low reset |
+| CODE[9:0], VALID | VDDL logic | CLK cycles in 8 oscillation periods, and code ready |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| VDD | 3.0 to 3.6 V (3.3 V typical) |
+| temperature | -20 to 85 C |
+| VDDL | 1.2 V (1.08 to 1.32 V at the slow and fast corners) |
+| VA | 3.0 V |
+| VB | 1.8 to 2.95 V |
+| IBIAS | 10 uA |
+| input | 200 mVpp at 500 kHz for the THD and gain rows |
+
+The slow corner (ss_cold) is slow transistors and worst-case passives at 3.0 V and -20 C, the
+fast corner (ff_hot) fast transistors and best-case passives at 3.6 V and 85 C.
+
+## Setting f0
+
+Hold VA at 3.0 V and set VB. A higher VB brings the MRC gates closer to VA, which lowers g and
+f0. The table gives VB for three frequencies, read from the model's 64-point tuning curve and
+checked against the whole filter in AC at eight of its points (`make model-record`, commit
+fbc5eb3, extracted core). Model and transistors agree within 0.15% in f0 and 1.2% in Q over the
+eight points at every corner.
+
+| f0 | VB at tt | VB at ss_cold | VB at ff_hot | Q at tt |
+|---|---|---|---|---|
+| 1 MHz | 2.53 V | 2.57 V | 2.46 V | 2.4 |
+| 500 kHz | 2.78 V | 2.81 V | 2.75 V | 4.7 |
+| 250 kHz | 2.92 V | 2.93 V | 2.90 V | 8.5 |
+
+VB for a given f0 moves by up to 0.11 V over the corners and by some 20 mV over mismatch, so a
+system that needs f0 within a few percent trims VB once, for example with the test mode below.
+Near vb_max the MRC gates sit 90 mV below VA, where g is still about 10 uS.
+
+![Tuning curve, model and transistors](tuning.png)
+
+## Normal operation
+
+Raise EN with VA, VB and IBIAS present. A wake-up timer holds nodes A, B and C at VCM for about
+2.5 us, and the output lies within 1 dB of its steady state 6 to 10 us after EN rises. The
+filter draws about 660 uA from VDD at tt and 3.3 V. OUT follows node B; its DC level is VCM.
+
+![Response with VB set for 500 kHz](response_500k.png)
+
+![Wake-up envelope at 500 kHz](wakeup.png)
+
+THD grows with the input, because the MRC quads, driven from one side, produce a second harmonic
+that the quad's symmetry does not cancel. The table and the plot come from `make thd-sweep`
+(commit 200830f, extracted core, VB set for 500 kHz at each corner). At 200 mVpp THD misses the
+specification's -40 dBc at every corner; you reach -40 dBc with inputs up to about 80 mVpp at
+tt and 50 mVpp at ff_hot.
+
+| input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 50 mVpp | -45.1 dBc | -49.6 dBc | -41.6 dBc |
+| 100 mVpp | -38.7 dBc | -43.4 dBc | -35.3 dBc |
+| 200 mVpp | -31.8 dBc | -36.3 dBc | -29.0 dBc |
+| 400 mVpp | -27.3 dBc | -28.8 dBc | -26.9 dBc |
+
+![THD against input amplitude](thd_amplitude.png)
+
+## Power-down
+
+With EN low every bias line is off, VB's divider is open and the counter's clock is gated. The
+supply current is below 0.2 uA at 85 C and 3.6 V. The counter in power-down is simulated in
+co-simulation, so its own leakage and clock-gate current are not in that figure.
+
+## Test mode
+
+Raise TEST while EN is high, with IN driven or AC-grounded. A limiter and a fifth MRC add a
+negative loss on node C and a kick starts the oscillation, which the slicer squares onto OSC.
+The counter skips 16 periods, then counts CLK cycles over 8 periods and raises VALID with
+CODE. The oscillation frequency is
+
+```
+f = 8 x 10 MHz / CODE        (CODE = 160 at 500 kHz)
+```
+
+A stopped oscillator gives CODE = 1023. The oscillation runs about 3% below the AC-measured f0
+at tt, so CODE is about 3% high; over the corners the error is 2.4 to 3.0%, and over mismatch
+it reaches 6.4% in one of ten samples, beyond the specification's 5%.
+
+![Test-mode frequency against AC f0](test_code.png)
+
+## Results
+
+Every analog row simulates the extracted netlist of the drawn core with the rest of the filter
+on its schematic and with estimated wire loads outside the core. The logic rows come from the
+counter's RTL in Icarus, and the model rows from the Python model of `doc/model.md` against the
+whole filter. The tables below are printed by `python3 -m gyrator.results` from the run named
+above them. `make demo` runs the typical corner's benches side by side and prints the same
+table for tt alone.
+
+RESULTS
+
+## Known limits
+
+- THD at 500 kHz with 200 mVpp (-29 to -36 dBc) misses -40 dBc at every corner. Its cause, the
+  MRC quad's second harmonic under one-sided drive, and three attempts are in the design notes.
+- The test-mode code error over mismatch reaches 6.4%, with 3% of it systematic.
+- The output noise, a stretch row, is 320 to 380 uVrms against 100 uVrms.
+- The crossing corners (slow transistors at 85 C, fast at -20 C, and passives against
+  transistors) were run on the cut before the CDBA mirrors were lengthened, and not again.
+- The model predicts f0, Q and peak gain; output noise and THD are not in it.
