@@ -91,6 +91,7 @@ def wakeup(run, out):
                 swing.append((v[window].max() - v[window].min()) * 1e3)
         axis.plot(middle, swing, color=COLOURS[corner], marker=".", label=corner)
     axis.axvline(2, color="grey", linestyle=":")
+    axis.set_ylim(0, 300)
     axis.set_xlabel("time (us), EN rises at 2 us")
     axis.set_ylabel("OUT peak to peak (mV)")
     axis.legend(fontsize=8)
@@ -101,22 +102,24 @@ def wakeup(run, out):
 
 def test_code(run, out):
     fig, axis = figure()
-    folders = sorted((run / "spec" / "testmode").glob("*"))
+    names, errors, colours = [], [], []
+    folders = sorted((run / "spec" / "testmode").glob("*"),
+                     key=lambda f: (f.name.split("_sample")[0] != "tt", "_sample" in f.name,
+                                    int(f.name.split("_sample_")[1]) if "_sample_" in f.name else 0, f.name))
     for folder in folders:
         values = figures_of(folder)
         if "f_ac_khz" not in values or "f_code_khz" not in values:
             continue
-        corner = folder.name.split("_sample")[0]
-        sample = "_sample" in folder.name
-        axis.plot(values["f_ac_khz"], values["f_code_khz"], marker="o" if not sample else "x",
-                  color=COLOURS.get(corner, "grey"), linestyle="none",
-                  label=None if sample else corner)
-    span = np.array([440, 560])
-    axis.plot(span, span, color="grey", linewidth=0.8)
-    axis.fill_between(span, span * 0.95, span * 1.05, color="#eeeeee")
-    axis.set_xlabel("AC f0 (kHz)")
-    axis.set_ylabel("f0 from the code (kHz)")
-    axis.legend(fontsize=8, title="x: mismatch samples at tt", title_fontsize=7)
+        names.append(folder.name.replace("tt_sample_", "s"))
+        errors.append(100 * (values["f_ac_khz"] - values["f_code_khz"]) / values["f_ac_khz"])
+        colours.append(COLOURS.get(folder.name.split("_sample")[0], "grey"))
+    if not names:
+        raise MeasureError(f"no test-mode figures under {run}")
+    axis.bar(range(len(names)), errors, color=colours)
+    axis.set_xticks(range(len(names)), names, rotation=60, fontsize=7)
+    axis.axhline(5, color="grey", linestyle=":")
+    axis.set_ylabel("AC f0 above the code's f0 (%)")
+    axis.set_xlabel("corner, and mismatch samples s1 to s10 at tt")
     save(fig, out / "test_code.png")
 
 

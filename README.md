@@ -12,7 +12,7 @@ Circuits with Electronic Tuning Properties", ETRI Journal, vol. 27, no. 2, 2005 
 IV): three CDBAs and four MRCs give a floating inductor L = C/g^2 with a grounded capacitor.
 
 ```
- IN --[Cs 10p]-- A ========= floating inductor L = C/g^2 ========= B --[R 6.8k]-- VCM
+ IN --[Cs 10p]-- A ========= floating inductor L = C/g^2 ========= B --[R 7.3k]-- VCM
                  |                                                 |
      CDBA2 (z = A, w2) <-- MRC2 -- w1 -- MRC4 --> CDBA3 (z = B, w3) +--> outamp --> OUT --> slicer --> OSC
                  |                 |                                |
@@ -61,61 +61,54 @@ Q = 1/(2 pi f0 Cs R).
 
 ## Results
 
-The figures below come from the whole `.ci/run` of 2026-12-24 on a clean clone at commit 730453b.
-Every row simulates the extracted netlist of the drawn core (`gyrator_core`) with the rest of the
-filter on its schematic, with estimated wire loads outside the core. The VB search sets
-f0 = 500 kHz for the rows at 500 kHz. Every missed row stands in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, is the user guide: operating conditions, how to set VB for a
+wanted f0, the test mode, power-down and wake-up, the plots and the known limits. The tables
+below are the same as its results. They are printed by `python3 -m gyrator.results` from the
+`.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME), which ended SIGNOFF
+OPEN with 24 of 28 specification items passed and every failure on `signoff/pending`. Every
+analog row simulates the extracted netlist of the drawn core, with the rest of the filter on
+its schematic and estimated wire loads outside the core. The logic rows come from the RTL in
+Icarus and from the routed counter, and the model rows from the Python model.
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_low | at most 250 kHz | 193 | 211 | 174 | met |
-| f0_high | at least 1000 kHz | 2026 | 1966 | 2007 | met |
-| q_500k | 3.5 to 6.5 | 4.73 | 3.82 | 6.03 | met |
-| thd_500k | at most -40 dBc | -32.5 | -39.4 | -29.3 | missed |
+| f0_low | at most 250 kHz | 191.6 | 209.9 | 173.1 | met |
+| f0_high | at least 1000 kHz | 2064 | 2011 | 2033 | met |
+| q_500k | 3.5 to 6.5 | 4.733 | 3.813 | 6.105 | met |
+| thd_500k | at most -40 dBc | -31.84 | -36.32 | -29.01 | missed, pending |
 | wakeup | at most 25 us | 8 | 6 | 10 | met |
-| idd_enabled | at most 700 uA | 665 | - | - | met |
-| idd_powerdown | at most 1 uA | 0.0068 | 0.0122 | 0.0147 | met without the counter's current (see below) |
-| test_code | at most 5 % | 2.40 | 1.78 | 2.37 | met |
-| function_tt | -1.5 to 0.5 dB | 0.063 | - | - | met |
-| function_corners | -2 to 1 dB | 0.063 | -0.061 | 0.223 | met |
-| stability | at most 2 mV | 0.0008 | 0.00002 | 0.0112 | met once the row reads the figure as printed (see below) |
-| loops | at most 20 % | 11.5 | 13.0 | 13.6 | met |
-| cdba_rin | at most 1590 Ohm | 17.6 | 25.2 | 14.4 | met |
-| lu_b, wide_spacing | no violation | 0, 0 | - | - | met |
-| noise | at most 100 uVrms (stretch) | 369 | 334 | 398 | missed (stretch) |
-| model_f0 | at most 3 % | 0.069 | 0.056 | 0.089 | met (`signoff sim`) |
-| f0_linearity | at most 5 % (stretch) | 1.68 | 0.69 | 1.96 | met (`signoff sim`) |
+| idd_enabled | at most 700 uA | 659.7 | - | - | met |
+| idd_powerdown | at most 1 uA | 4.797 | 3.607 | 8.146 | missed, pending |
+| test_code | at most 5 % | 2.989 | 2.384 | 2.977 | met |
+| function_tt | -1.5 to 0.5 dB | -0.161 | - | - | met |
+| function_corners | -2 to 1 dB | -0.161 | -0.3016 | 0.03755 | met |
+| stability | at most 2 mV | 6.52e-04 | 1.49e-05 | 0.01158 | met |
+| loops | at most 20 % | 11.59 | 13.12 | 13.69 | met |
+| cdba_rin | at most 1590 Ohm | 17.9 | 25.57 | 14.65 | met |
+| model_f0 | at most 3 % | 0.05509 | 0.04234 | 0.0767 | met |
+| f0_linearity | at most 5 % | 2.018 | 1.017 | 2.218 | met (stretch) |
+| noise | at most 100 uV | 351.3 | 316.6 | 382.8 | missed (stretch) |
+| logic_bench | at most 0 | 0 | - | - | met |
+| logic_reset | at most 0 | 0 | - | - | met |
+| logic_setup | at least 0 ns | 78.45 | - | - | met |
+| logic_hold | at least 0 ns | 0.1259 | - | - | met |
+| logic_route | at most 0 | 0 | - | - | met |
+| logic_derate | at least 5 % | 5 | - | - | met |
+| lu_b | at most 0 | 0 | - | - | met |
+| wide_spacing | at most 0 | 0 | - | - | met |
 
-| mismatch row, 10 samples at tt | specification | least | greatest | status |
+| row, 10 samples at tt | specification | least | greatest | status |
 |---|---|---|---|---|
-| q_500k_mismatch | 3.5 to 6.5 | 3.24 | 7.23 | missed in 3 samples |
-| thd_500k_mismatch | at most -40 dBc | -35.4 | -25.5 | missed |
-| test_code_mismatch | at most 5 % | 0.59 | 5.84 | missed in 2 samples |
-| f0_low_mismatch | at most 250 kHz | 118 | 235 | sample 3 has no band |
+| f0_low_mismatch | at most 250 kHz | 170.8 | 214 | met |
+| q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
+| thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
+| test_code_mismatch | at most 5 % | 1.198 | 6.381 | missed, pending |
 
-The function bench also prints `compression_db`, the AC gain at 500 kHz less the transient gain
-with 200 mVpp: 0.77, 0.67 and 0.97 dB. In that CI run signoff refused the stability figure, which
-is a residual of 0.8 uV to 11 uV after the ring-down and looked to it like a value printed
-without its unit prefix. The bench now declares the figure as printed; that change was checked by
-`signoff sim signoff/bpf.toml stability` at the three corners and not by a second whole CI run.
-
-The drawn core on its own (`signoff run signoff/gyrator_core.toml`, same CI run) has zero DRC
-errors in the kit's deck, an LVS match, an area of 13,381 um2 and an input resistance of 14 to
-24 Ohm against 1590 Ohm. The layout rule script finds no LU.b or wide-spacing violation. The
-planted faults `mrc2_orientation` (a negative inductor, caught by `function_tt`) and
-`core_missing_tie` (a row of the core without its substrate ties, caught by `lu_b`) are run by
-the same CI run. The third, `cdba_output_mirror` (a 4:5 output mirror in every CDBA, which moves
-the filter's nodes off VCM where the model characterised its blocks), was added later. It was
-checked by applying its patch to a copy, rebuilding the core and running `signoff sim
-signoff/bpf.toml model --corner tt`, which gave `model_f0` = 8.4 %, and not by a whole faults run.
-
-The power-down bench has since taken in the routed counter at transistor level. With it,
-`signoff sim signoff/bpf.toml powerdown` gives 4.46 uA at tt, 3.30 uA at ss_cold and 7.65 uA
-at ff_hot, so idd_powerdown is missed and listed in `signoff/pending`. This has not yet been
-through a whole CI run.
-
-The levels of the second cut, the attempts on the missed rows and the crossing runs are in
-`doc/design_notes.md` and `doc/crossings.md`.
+The drawn core alone (`signoff run signoff/gyrator_core.toml`, same run) has zero DRC errors in
+the kit's deck, an LVS match, an area of 19,115 um2 and an input resistance of 15 to 26 Ohm.
+The design notes (`doc/design_notes.md`) hold every failure met, with its cause, fix and the
+attempts on the missed rows; `doc/design_review.rst` maps each review finding to the run that
+covers it.
 
 ## The counter's bench
 

@@ -117,9 +117,12 @@ tt and 50 mVpp at ff_hot.
 
 ## Power-down
 
-With EN low every bias line is off, VB's divider is open and the counter's clock is gated. The
-supply current is below 0.2 uA at 85 C and 3.6 V. The counter in power-down is simulated in
-co-simulation, so its own leakage and clock-gate current are not in that figure.
+With EN low every bias line of the analog blocks is off, VB's divider is open and the counter's
+clock gate is closed. The analog part then draws 0.007 to 0.16 uA at 85 C and 3.6 V. The
+counter, simulated at transistor level from its routed netlist with CLK still running at
+10 MHz, adds 3.6 to 8.1 uA on VDDL, so the whole IP misses the specification's 1 uA. Its
+leakage at ff_hot (1.75 uA) and the clock branch ahead of the gate, which feeds the EN and TEST
+synchronisers, both count. Until that is mended, stop CLK or switch VDDL off in power-down.
 
 ## Test mode
 
@@ -147,7 +150,48 @@ whole filter. The tables below are printed by `python3 -m gyrator.results` from 
 above them. `make demo` runs the typical corner's benches side by side and prints the same
 table for tt alone.
 
-RESULTS
+The run is the `.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME): 24 of
+the specification's 28 items passed, every failure on the pending list, SIGNOFF OPEN. The drawn
+core alone passed its own run (zero DRC errors, an LVS match, area 19,115 um2).
+
+| row | specification | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| f0_low | at most 250 kHz | 191.6 | 209.9 | 173.1 | met |
+| f0_high | at least 1000 kHz | 2064 | 2011 | 2033 | met |
+| q_500k | 3.5 to 6.5 | 4.733 | 3.813 | 6.105 | met |
+| thd_500k | at most -40 dBc | -31.84 | -36.32 | -29.01 | missed, pending |
+| wakeup | at most 25 us | 8 | 6 | 10 | met |
+| idd_enabled | at most 700 uA | 659.7 | - | - | met |
+| idd_powerdown | at most 1 uA | 4.797 | 3.607 | 8.146 | missed, pending |
+| test_code | at most 5 % | 2.989 | 2.384 | 2.977 | met |
+| function_tt | -1.5 to 0.5 dB | -0.161 | - | - | met |
+| function_corners | -2 to 1 dB | -0.161 | -0.3016 | 0.03755 | met |
+| stability | at most 2 mV | 6.52e-04 | 1.49e-05 | 0.01158 | met |
+| loops | at most 20 % | 11.59 | 13.12 | 13.69 | met |
+| cdba_rin | at most 1590 Ohm | 17.9 | 25.57 | 14.65 | met |
+| model_f0 | at most 3 % | 0.05509 | 0.04234 | 0.0767 | met |
+| f0_linearity | at most 5 % | 2.018 | 1.017 | 2.218 | met (stretch) |
+| noise | at most 100 uV | 351.3 | 316.6 | 382.8 | missed (stretch) |
+| logic_bench | at most 0 | 0 | - | - | met |
+| logic_reset | at most 0 | 0 | - | - | met |
+| logic_setup | at least 0 ns | 78.45 | - | - | met |
+| logic_hold | at least 0 ns | 0.1259 | - | - | met |
+| logic_route | at most 0 | 0 | - | - | met |
+| logic_derate | at least 5 % | 5 | - | - | met |
+| lu_b | at most 0 | 0 | - | - | met |
+| wide_spacing | at most 0 | 0 | - | - | met |
+
+| row, 10 samples at tt | specification | least | greatest | status |
+|---|---|---|---|---|
+| f0_low_mismatch | at most 250 kHz | 170.8 | 214 | met |
+| q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
+| thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
+| test_code_mismatch | at most 5 % | 1.198 | 6.381 | missed, pending |
+
+The model rows compare the model's f0 with the whole filter's at three VB settings (`model_f0`,
+the worst of the three) and give the model curve's distance from a straight line in VB
+(`f0_linearity`). The counter's setup and hold slacks are the worst of the flow's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) corners with a 5% derate.
 
 ## Known limits
 
@@ -155,6 +199,7 @@ RESULTS
   MRC quad's second harmonic under one-sided drive, and three attempts are in the design notes.
 - The test-mode code error over mismatch reaches 6.4%, with 3% of it systematic.
 - The output noise, a stretch row, is 320 to 380 uVrms against 100 uVrms.
+- The power-down current misses 1 uA once the counter's own current is counted (above).
 - The crossing corners (slow transistors at 85 C, fast at -20 C, and passives against
   transistors) were run on the cut before the CDBA mirrors were lengthened, and not again.
 - The model predicts f0, Q and peak gain; output noise and THD are not in it.
