@@ -64,8 +64,13 @@ Q = 1/(2 pi f0 Cs R).
 The datasheet, `doc/datasheet.md`, is the user guide: operating conditions, how to set VB for a
 wanted f0, the test mode, power-down and wake-up, the plots and the known limits. The tables
 below are the same as its results. They are printed by `python3 -m gyrator.results` from the
-`.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME), which ended SIGNOFF
-OPEN with 24 of 28 specification items passed and every failure on `signoff/pending`. Every
+`.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME). Its specification
+check was OPEN, with 24 of 28 items passed and every failure on `signoff/pending`, but the run
+ended SIGNOFF FAIL: three of the four planted faults were caught, and the patch of the fourth,
+`cdba_output_mirror`, no longer applied to `circuits/cdba.spice` after the mirrors were widened.
+The patch was then made again for the current netlist; applied to a copy and run through
+`signoff sim signoff/bpf.toml model --corner tt`, it makes `model_f0` miss (6.7% against 3%).
+The whole CI run was not repeated after that fix. Every
 analog row simulates the extracted netlist of the drawn core, with the rest of the filter on
 its schematic and estimated wire loads outside the core. The logic rows come from the RTL in
 Icarus and from the routed counter, and the model rows from the Python model.

@@ -151,7 +151,9 @@ above them. `make demo` runs the typical corner's benches side by side and print
 table for tt alone.
 
 The run is the `.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME): 24 of
-the specification's 28 items passed, every failure on the pending list, SIGNOFF OPEN. The drawn
+the specification's 28 items passed, and every failure is on the pending list. That run ended
+SIGNOFF FAIL only because one planted fault's patch no longer applied to the widened mirrors;
+the README gives the details. The drawn
 core alone passed its own run (zero DRC errors, an LVS match, area 19,115 um2).
 
 | row | specification | tt | ss_cold | ff_hot | status |
