@@ -355,3 +355,13 @@ With the counter's transistors in the deck, the VDD part of ipd_ua at ff_hot fel
 18.5 nA with the counter's rail at VDDL from the start, and to 25.4 nA with the ramp. A run of the same deck without any counter gave a VDD current that decays from 345 nA at
 0.1 us to 124 nA at 10 us, so at ff_hot the VDD figure depends on the operating point that
 ngspice finds in power-down. This was not pursued further.
+
+## A planted fault that no longer applied
+
+The `cdba_output_mirror` fault was written against the 20 um NMOS mirrors. When they were widened
+to 40 um, its patch no longer applied, and the `.ci/run` of commit 4e66959 ended SIGNOFF FAIL on
+the faults check although every failed specification row was pending. The patch now enters the
+n path's output mirror at 32 um instead of 40 um, the same 4:5 slip; applied to a copy with the
+core's GDS rebuilt, `signoff sim signoff/bpf.toml model --corner tt` gave f0_error_pct = 6.7%
+against 3%. A change to a block's netlist must be followed by a run of every fault that patches
+that block.
