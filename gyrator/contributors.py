@@ -1,14 +1,5 @@
 # Mismatch contributors, one device group at a time
 
-"""Rank the device groups by their share of the spread of Q, peak gain and THD.
-
-The record starts from the ac500 deck that signoff writes for one mismatch sample at tt on the
-schematics. For each device group, every kit device outside the group gets mm_ok=0, and the group
-keeps the kit's mismatch; a device group inside a block used more than once gets its own renamed
-copy of that block. Each group is then run over the same seeds at one fixed VB (the VB for
-500 kHz with no mismatch), in AC for Q, peak gain and f0, and in a 200 mVpp tone for THD.
-"""
-
 import argparse
 import datetime
 import re
@@ -31,7 +22,8 @@ KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "
                "rsil", "cap_cmim"}
 TIMEOUT_S = 1800
 
-# Device groups: (label, where). A where entry is (parent block, instance, block) to give that
+# Device groups: each keeps the kit's mismatch alone, and every other device gets mm_ok=0.
+# A group is (label, where). A where entry is (parent block, instance, block) to give that
 # one instance of the block its own mismatch, (block, None, None) for every instance of the
 # block, or (block, [device names], None) for some devices placed directly in a block.
 GROUPS = [
@@ -256,7 +248,7 @@ def spread(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Rank device groups by their share of the mismatch spread")
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--tone-seeds", type=int, default=6)
     parser.add_argument("-j", "--jobs", type=int, default=6)

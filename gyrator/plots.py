@@ -1,14 +1,5 @@
 # Datasheet plots
 
-"""Draw the datasheet's curves from the run folders of a whole signoff run and of the records.
-
-    python3 -m gyrator.plots [--run build/signoff/bpf] [--thd build/records/thd_sweep]
-                             [--tuning build/records/model/model_tuning.csv] [--out doc]
-
-Each plot is skipped with a message when its run folder is missing, and the script then exits
-with status 1, so that a datasheet is never drawn from part of its runs.
-"""
-
 import argparse
 import csv
 import re
@@ -168,7 +159,7 @@ def tuning(path, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots")
     parser.add_argument("--run", default="build/signoff/bpf")
     parser.add_argument("--thd", default="build/records/thd_sweep")
     parser.add_argument("--tuning", default="build/records/model/model_tuning.csv")

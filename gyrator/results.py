@@ -1,14 +1,5 @@
 # Results tables
 
-"""Print the specification's rows against the figures of one signoff run.
-
-    python3 -m gyrator.results [--run build/signoff/bpf] [--corners tt,ss_cold,ff_hot]
-
-The figures come from the run's spec/values.csv, which signoff writes; the limits from
-signoff/bpf.limits.toml; pending rows from signoff/pending. A row with no figure in the run is
-printed as "no figure", never as met.
-"""
-
 import argparse
 import csv
 import sys
@@ -96,7 +87,7 @@ def tables(run, corners):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="Print the specification's rows against a signoff run")
     parser.add_argument("--run", default="build/signoff/bpf")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
     args = parser.parse_args(argv)
