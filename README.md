@@ -138,8 +138,8 @@ reset. Progress and the first 20 failures are in `command.log` of the run folder
 That command gave 0 failures and 0 unknown outputs over 228,980 compared cycles and 609 codes,
 each within 0.96 clock cycles of 8 periods. The planted fault `count_restart_zero` restarts the
 count at zero after each group, so every code but the first is one cycle short. Applied to a
-copy and run through the same bench, it gave 83,649 failures. The faults check of a whole
-signoff run has not run it yet.
+copy and run through the same bench, it gave 83,649 failures, and the faults check of the
+`.ci/run` of commit 4e66959 caught it.
 
 ## Counter layout
 
