@@ -2,7 +2,7 @@
 
 # Replace the latch and AND of the clock gate with the kit's ICG cell
 # The platform lists sg13g2_lgcp_1 as dont_use, which only keeps the mapper
-# and the resizer from choosing it; the instance placed here stays.
+# and the resizer from choosing it. The instance placed here stays.
 # Yosys commands are called through yosys, since proc is also a Tcl command.
 yosys proc
 yosys opt_clean

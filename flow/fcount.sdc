@@ -20,7 +20,7 @@ set_output_delay -clock clk -max 20 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
 # Asynchronous inputs
-# OSC enters a two-register synchroniser; EN, TEST and RST_N clear their
+# OSC enters a two-register synchroniser. EN, TEST and RST_N clear their
 # synchronisers at once and are released through them. No clock launches
 # these pins, so they get a delay bound of one period and no hold check.
 set async_inputs [get_ports {osc en test rst_n}]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from gyrator import measure
 from gyrator.post import ac_response, read_sweep, real_vector
-from gyrator.testmode import spiceinit
+from gyrator.testmode import run_spice, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bpf.toml"
@@ -20,9 +20,8 @@ RECORDS = ROOT / "build" / "records" / "contributors"
 DOC = ROOT / "doc" / "mismatch_contributors.md"
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh",
                "rsil", "cap_cmim"}
-TIMEOUT_S = 1800
 
-# Device groups: each keeps the kit's mismatch alone, and every other device gets mm_ok=0.
+# Device groups, each of which keeps the kit's mismatch alone while every other device gets mm_ok=0.
 # A group is (label, where). A where entry is (parent block, instance, block) to give that
 # one instance of the block its own mismatch, (block, None, None) for every instance of the
 # block, or (block, [device names], None) for some devices placed directly in a block.
@@ -68,9 +67,9 @@ def blocks_of(lines):
     """Line ranges of each .subckt, and the lines outside any."""
     spans, name, start = {}, None, 0
     for k, line in enumerate(lines):
-        m = SUBCKT.match(line)
-        if m:
-            name, start = m.group(1), k
+        match = SUBCKT.match(line)
+        if match:
+            name, start = match.group(1), k
         elif ENDS.match(line) and name:
             spans[name] = (start, k)
             name = None
@@ -108,9 +107,9 @@ def apply_group(text, where):
     out = []
     owner = None
     for k, line in enumerate(lines):
-        m = SUBCKT.match(line)
-        if m:
-            owner = m.group(1)
+        match = SUBCKT.match(line)
+        if match:
+            owner = match.group(1)
         if device_model(line) and (owner, k) not in keep:
             line = mismatch_off(line)
         for parent, instance, block in copies:
@@ -122,7 +121,7 @@ def apply_group(text, where):
             owner = None
         out.append(line)
 
-    # Copies of the blocks whose one instance keeps its mismatch
+    # Append copies of the blocks whose one instance keeps its mismatch
     for parent, instance, block in copies:
         first, last = spans[block]
         body = lines[first:last + 1]
@@ -136,14 +135,14 @@ def apply_group(text, where):
 def deck(template, where, seed, control, tone):
     text = template
     if tone:
-        text, n = re.subn(r"^(Vin src 0 dc \{vdd/2\} ac 1)\s*$", r"\1 sin({vdd/2} 0.1 500k)", text, flags=re.M)
-        if n != 1:
+        text, count = re.subn(r"^(Vin src 0 dc \{vdd/2\} ac 1)\s*$", r"\1 sin({vdd/2} 0.1 500k)", text, flags=re.M)
+        if count != 1:
             raise SystemExit("contributors: the input source of the ac500 deck has changed")
-    text, n = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
-    if n != 1:
+    text, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+    if count != 1:
         raise SystemExit("contributors: the deck holds no .option seed line")
-    text, n = re.subn(r"^\.control$.*?^\.endc$", lambda _: control, text, flags=re.M | re.S)
-    if n != 1:
+    text, count = re.subn(r"^\.control$.*?^\.endc$", lambda _: control, text, flags=re.M | re.S)
+    if count != 1:
         raise SystemExit("contributors: the deck holds no control block")
     return apply_group(text, where)
 
@@ -174,20 +173,6 @@ wrdata tone.txt v(out) v(in)
 .endc"""
 
 
-def ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT_S)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*Error", line)
-              and not re.match(r"\s*Error: measure\s+f_edge_(lo|hi)\s", line)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {folder}: {errors[:1]}")
-    return log
-
-
 # Runs
 
 def seed_folder(out):
@@ -206,17 +191,17 @@ def template_of(folder):
     """The deck with the cells put inline, so that every block can be edited."""
     text = (folder / "run.sp").read_text()
     cells = (folder / "cells.spice").read_text()
-    text, n = re.subn(r"^\.include cells\.spice$", lambda _: cells, text, flags=re.M)
-    if n != 1:
+    text, count = re.subn(r"^\.include cells\.spice$", lambda _: cells, text, flags=re.M)
+    if count != 1:
         raise SystemExit("contributors: run.sp does not include cells.spice")
 
-    # Drop repeated definitions: ngspice keeps the first and ignores the rest
+    # Drop repeated definitions, since ngspice keeps the first and ignores the rest
     lines, kept, seen, skipping = text.splitlines(), [], set(), False
     for line in lines:
-        m = SUBCKT.match(line)
-        if m:
-            skipping = m.group(1) in seen
-            seen.add(m.group(1))
+        match = SUBCKT.match(line)
+        if match:
+            skipping = match.group(1) in seen
+            seen.add(match.group(1))
         if not skipping:
             kept.append(line)
         if ENDS.match(line):
@@ -224,18 +209,18 @@ def template_of(folder):
     return "\n".join(kept) + "\n"
 
 
-def one(args):
-    kind, folder, text = args
+def run_job(job):
+    kind, folder, text = job
     started = time.time()
     try:
-        ngspice(folder, text)
+        run_spice(folder, "run", text)
         if kind == "ac":
             peak = measure.peak_response(*ac_response(str(folder / "ac.txt"), "v(out)", "v(in)"))
             figures = {"q": peak.q, "peak_gain_db": peak.gain_db, "f0_khz": peak.f0 / 1e3}
         else:
             record = read_sweep(str(folder / "tone.txt"), "time")
             figures = {"thd_dbc": measure.thd_dbc(record.scale, real_vector(record, "v(out)"), 500e3, 10)}
-    except (RuntimeError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (measure.MeasureError, subprocess.TimeoutExpired) as error:
         figures = {"error": str(error)}
     return folder, figures, time.time() - started
 
@@ -260,12 +245,13 @@ def main(argv=None):
     started = datetime.datetime.now()
     folder = seed_folder(out)
     template = template_of(folder)
-    # VB for 500 kHz with no mismatch at all
+
+    # Find VB for 500 kHz with no mismatch at all
     base = out / "nominal"
     base.mkdir(parents=True, exist_ok=True)
     spiceinit(base)
-    log = ngspice(base, deck(template, [], 1, control_search(), False))
-    vb = float(re.findall(r"^vb500_v = (\S+)", log, re.M)[-1])
+    printed = run_spice(base, "run", deck(template, [], 1, control_search(), False))
+    vb = float(re.findall(r"^vb500_v = (\S+)", printed, re.M)[-1])
 
     chosen = range(len(GROUPS)) if not args.groups else [int(k) for k in args.groups.split(",")]
     jobs = []
@@ -273,17 +259,17 @@ def main(argv=None):
         if g not in chosen:
             continue
         for seed in range(1, args.seeds + 1):
-            f = out / f"g{g}" / f"ac_{seed}"
-            f.mkdir(parents=True, exist_ok=True)
-            spiceinit(f)
-            jobs.append(("ac", f, deck(template, where, seed, control_ac(vb), False)))
+            run_folder = out / f"g{g}" / f"ac_{seed}"
+            run_folder.mkdir(parents=True, exist_ok=True)
+            spiceinit(run_folder)
+            jobs.append(("ac", run_folder, deck(template, where, seed, control_ac(vb), False)))
         for seed in range(1, args.tone_seeds + 1):
-            f = out / f"g{g}" / f"tone_{seed}"
-            f.mkdir(parents=True, exist_ok=True)
-            spiceinit(f)
-            jobs.append(("tone", f, deck(template, where, seed, control_tone(vb), True)))
+            run_folder = out / f"g{g}" / f"tone_{seed}"
+            run_folder.mkdir(parents=True, exist_ok=True)
+            spiceinit(run_folder)
+            jobs.append(("tone", run_folder, deck(template, where, seed, control_tone(vb), True)))
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = {folder: figures for folder, figures, _ in pool.map(one, jobs)}
+        results = {folder: figures for folder, figures, _ in pool.map(run_job, jobs)}
 
     rows = []
     for g, (label, _) in enumerate(GROUPS):

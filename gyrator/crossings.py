@@ -24,8 +24,8 @@ RSHUNT_CORNERS = ["tt", "ss_cold", "ff_hot"]
 RECORDS = "build/records"
 SOURCES = ["circuits", "benches", "signoff", "gyrator", "rtl"]
 
-# signoff stops a bench after 30 minutes unless the bench sets minutes. Wait twice as long, so that
-# signoff's own time-out is the one reported.
+# Wait twice as long as signoff's 30-minute limit on a bench, so that signoff's own time-out is the
+# one reported.
 TIMEOUT_S = 3600
 
 FIGURE_LIST = re.compile(r"\w+=\S+(, \w+=\S+)*")
@@ -80,7 +80,7 @@ def sources_digest():
     digest = hashlib.sha256()
     for top in SOURCES:
         for path in sorted((ROOT / top).rglob("*")):
-            # The pending list is not read by a simulation
+            # Skip the pending list, which no simulation reads
             if path.is_file() and "__pycache__" not in path.parts and path.name != "pending":
                 digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
     return digest.hexdigest()[:12]

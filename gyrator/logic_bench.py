@@ -8,13 +8,15 @@ import sys
 import threading
 from pathlib import Path
 
+from gyrator import script
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/fcount_tb.sv", "rtl/fcount_model.sv", "rtl/fcount.sv"]
 TOP = "fcount_tb"
 FIGURES = ["failures", "unknown_outputs", "cycles_checked", "codes_checked"]
 FIGURE_LINE = re.compile(r"^\w+ = ")
 
-# The bench stops itself after a fixed number of clock cycles; this only ends a hung vvp
+# End a hung vvp. The bench stops itself after a fixed number of clock cycles, well within this.
 TIMEOUT_S = 600
 
 
@@ -99,14 +101,9 @@ def main():
 
     image = compile_bench(folder)
     figures = read_figures(run_bench(image, folder))
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    script.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"gyrator.logic_bench: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    script.run_main("logic_bench", main, (BenchError, OSError, subprocess.TimeoutExpired))

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from gyrator import script
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
@@ -106,18 +108,20 @@ def main(flow=FLOW, sources=SOURCES):
     derate = read_derate(report(flow, "reports/6_timing.sdc"))
     violations = read_route_violations(report(flow, "logs/5_2_route.json"))
 
-    print(f"setup_slack_ns = {min(slacks[corner, 'setup'] for corner in CORNERS):.4f}")
-    print(f"hold_slack_ns = {min(slacks[corner, 'hold'] for corner in CORNERS):.4f}")
-    print(f"route_violations = {violations}")
-    print(f"derate_pct = {derate:.3g}")
+    script.print_figures({
+        "setup_slack_ns": f"{min(slacks[corner, 'setup'] for corner in CORNERS):.4f}",
+        "hold_slack_ns": f"{min(slacks[corner, 'hold'] for corner in CORNERS):.4f}",
+        "route_violations": violations,
+        "derate_pct": f"{derate:.3g}",
+    })
     return 0
 
 
-if __name__ == "__main__":
+def command(argv=None):
     parser = argparse.ArgumentParser(description="Print the counter flow's slack, derate and route figures")
     parser.add_argument("--flow", type=Path, default=FLOW, help="the flow's work folder")
-    try:
-        sys.exit(main(parser.parse_args().flow))
-    except (FlowError, OSError) as error:
-        print(f"gyrator.logic_flow: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    return main(parser.parse_args(argv).flow)
+
+
+if __name__ == "__main__":
+    script.run_main("logic_flow", command, (FlowError, OSError))

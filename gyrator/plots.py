@@ -20,6 +20,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 SIZE = (5.2, 3.4)
 
+# Default sources of the plots, by option
+SOURCES = {"run": "build/signoff/bpf", "thd": "build/records/thd_sweep",
+           "tuning": "build/records/model/model_tuning.csv"}
+
 
 def figure():
     fig, axis = plt.subplots(figsize=SIZE, dpi=110)
@@ -91,13 +95,16 @@ def wakeup(run, out):
 
 # Test-mode code against AC f0
 
+def sample_order(folder):
+    """Put tt first, then its samples by number, then the other corners."""
+    sample = int(folder.name.split("_sample_")[1]) if "_sample_" in folder.name else 0
+    return folder.name.split("_sample")[0] != "tt", "_sample" in folder.name, sample, folder.name
+
+
 def test_code(run, out):
     fig, axis = figure()
     names, errors, colours = [], [], []
-    folders = sorted((run / "spec" / "testmode").glob("*"),
-                     key=lambda f: (f.name.split("_sample")[0] != "tt", "_sample" in f.name,
-                                    int(f.name.split("_sample_")[1]) if "_sample_" in f.name else 0, f.name))
-    for folder in folders:
+    for folder in sorted((run / "spec" / "testmode").glob("*"), key=sample_order):
         values = figures_of(folder)
         if "f_ac_khz" not in values or "f_code_khz" not in values:
             continue
@@ -143,9 +150,9 @@ def tuning(path, out):
         raise MeasureError(f"{path} holds no rows")
     fig, axis = figure()
     for corner in CORNERS:
-        model = sorted((float(r["vb_v"]), float(r["model_f0_khz"])) for r in rows if r["corner"] == corner)
-        spice = sorted((float(r["vb_v"]), float(r["transistor_f0_khz"])) for r in rows
-                       if r["corner"] == corner and r.get("transistor_f0_khz"))
+        model = sorted((float(row["vb_v"]), float(row["model_f0_khz"])) for row in rows if row["corner"] == corner)
+        spice = sorted((float(row["vb_v"]), float(row["transistor_f0_khz"])) for row in rows
+                       if row["corner"] == corner and row.get("transistor_f0_khz"))
         if model:
             axis.plot(*zip(*model), color=COLOURS[corner], label=f"{corner}, model")
         if spice:
@@ -160,22 +167,19 @@ def tuning(path, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots")
-    parser.add_argument("--run", default="build/signoff/bpf")
-    parser.add_argument("--thd", default="build/records/thd_sweep")
-    parser.add_argument("--tuning", default="build/records/model/model_tuning.csv")
-    parser.add_argument("--out", default="doc")
+    for option, default in SOURCES.items():
+        parser.add_argument(f"--{option}", type=Path, default=default)
+    parser.add_argument("--out", type=Path, default="doc")
     args = parser.parse_args(argv)
-    out = Path(args.out)
-    run = Path(args.run)
 
     failed = []
-    jobs = [("response", response, run), ("wakeup", wakeup, run), ("test_code", test_code, run),
-            ("thd_amplitude", thd_sweep, Path(args.thd)), ("tuning", tuning, Path(args.tuning))]
+    jobs = [("response", response, args.run), ("wakeup", wakeup, args.run), ("test_code", test_code, args.run),
+            ("thd_amplitude", thd_sweep, args.thd), ("tuning", tuning, args.tuning)]
     for name, draw, source in jobs:
         try:
             if not source.exists():
                 raise MeasureError(f"{source} is missing")
-            draw(source, out)
+            draw(source, args.out)
         except (MeasureError, OSError, KeyError, ValueError) as error:
             print(f"plots: {name} not drawn: {error}", file=sys.stderr)
             failed.append(name)

@@ -2,8 +2,9 @@
 
 import argparse
 import re
-import sys
 from pathlib import Path
+
+from gyrator import script
 
 DECLARATION = re.compile(r"(input|output|inout|wire)\s+(?:\[(\d+):(\d+)\]\s+)?(.+)", re.S)
 INSTANCE = re.compile(r"(\w+)\s+(\\\S+|\w+)\s*\((.*)\)", re.S)
@@ -157,12 +158,8 @@ def main(argv=None):
     parser.add_argument("--ports", required=True, help="port order, each bus from its lowest bit")
     args = parser.parse_args(argv)
 
-    try:
-        text, count = convert(Path(args.netlist).read_text(), read_cells(args.cells),
-                              read_outputs(args.lef), args.ports.split())
-    except (NetlistError, OSError, StopIteration) as error:
-        print(f"gyrator.routed_spice: error: {error}", file=sys.stderr)
-        return 1
+    text, count = convert(Path(args.netlist).read_text(), read_cells(args.cells),
+                          read_outputs(args.lef), args.ports.split())
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"routed_spice: wrote {count} instances to {args.output}")
@@ -170,4 +167,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    script.run_main("routed_spice", main, (NetlistError, OSError, StopIteration))

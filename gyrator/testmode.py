@@ -6,17 +6,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from gyrator import measure
+from gyrator import measure, script
 from gyrator.measure import MeasureError
 from gyrator.post import read_sweep, real_vector, ac_response
 
 ROOT = Path(__file__).resolve().parent.parent
+TIMEOUT_S = 1800
 BLOCKS = ["mrc", "wbuf", "cdba", "gyrator_core", "bias", "outamp", "vcmdrv", "testmode", "lvlshift", "slicer", "bpf"]
 F_CLK = 10e6
 PERIODS = 8
 
-# A band edge can fall outside the sweep during the VB bisection; the search then counts that
-# sweep as f0 below 500 kHz, as benches/common/vbsearch.inc sets out and may_fail allows
+# Let a band-edge measure fail, as may_fail does in signoff. A band edge can fall outside the sweep
+# during the VB bisection, and the search then counts that sweep as f0 below 500 kHz.
 EXPECTED_FAILURE = re.compile(r"\s*Error: measure\s+f_edge_(lo|hi)\s")
 
 
@@ -36,16 +37,18 @@ def netlist_head(title):
     return "\n".join(head)
 
 
-def run(folder, name, text):
+def run_spice(folder, name, text):
+    """Run a deck in batch mode, keep its log beside it and return what ngspice printed."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    print(f"testmode: running {deck.name}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    print(f"ngspice: running {deck}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=TIMEOUT_S)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.match(r"\s*Error", line) and not EXPECTED_FAILURE.match(line)]
     if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {deck.name}: {errors[:1]}; see {name}.log")
+        raise MeasureError(f"ngspice failed on {deck}: {errors[:1]}; see {name}.log")
     return result.stdout
 
 
@@ -74,7 +77,7 @@ def counter_deck(vb, vddl):
     counter = counter.replace("$ROOT/build/logic/fcount.vvp", "./fcount.vvp")
     return netlist_head("Test mode: oscillation counted against a 10 MHz clock") + counter + f"""
 XF clk rst_n enl testl osc code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vddl 0 fcount_a
-* IN stays driven, so Cs closes the loop; TEST rises at 2 us
+* Keep IN driven so that Cs closes the loop, and raise TEST at 2 us
 Vin src 0 dc {{vdd/2}}
 Rsrc src in 100
 Ven en 0 {{vdd}}
@@ -84,13 +87,13 @@ Vclk clk_s 0 pulse(0 {{vddl}} 0 2n 2n 48n 100n)
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 0.5u 0 0.51u {{vddl}})
 Rrst rst_s rst_n 50
-* VALID delayed by about 0.4 us: the run ends once the code under it has settled
+* Delay VALID by about 0.4 us, so that the run ends once the code under it has settled
 Rvd valid valid_late 100k
 Cvd valid_late 0 2p
 .control
 alter vvb dc = {vb}
 stop when v(valid_late) > {0.8 * vddl:.4g}
-* the 10 MHz clock's edges are breakpoints, so 20 ns steps leave the count as at 10 ns
+* Step at most 20 ns. The 10 MHz clock's edges are breakpoints, so the count is as with 10 ns steps.
 tran 10n 80u 0 20n
 set wr_singlescale
 set wr_vecnames
@@ -120,27 +123,25 @@ def main():
         link.unlink()
     link.symlink_to(vvp)
 
-    out = run(folder, "testmode_search", search_deck())
+    out = run_spice(folder, "testmode_search", search_deck())
     found = re.findall(r"^vb500_v = (\S+)", out, re.M)
     if not found:
         raise MeasureError("the VB search printed no vb500_v")
     vb = float(found[-1])
     f_ac = measure.peak_response(*ac_response(str(folder / "testmode_ac.txt"), "v(out)", "v(in)")).f0
 
-    run(folder, "testmode_counter", counter_deck(vb, vddl))
+    run_spice(folder, "testmode_counter", counter_deck(vb, vddl))
     code = final_code(str(folder / "testmode_code.txt"), vddl)
     error = measure.code_error_pct(code, F_CLK, f_ac, PERIODS)
-    print(f"vb500_v = {vb:.6g}")
-    print(f"f_ac_khz = {f_ac / 1e3:.6g}")
-    print(f"code = {code}")
-    print(f"f_code_khz = {PERIODS * F_CLK / code / 1e3:.6g}")
-    print(f"code_error_pct = {error:.6g}")
+    script.print_figures({
+        "vb500_v": f"{vb:.6g}",
+        "f_ac_khz": f"{f_ac / 1e3:.6g}",
+        "code": code,
+        "f_code_khz": f"{PERIODS * F_CLK / code / 1e3:.6g}",
+        "code_error_pct": f"{error:.6g}",
+    })
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"gyrator.testmode: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    script.run_main("testmode", main, (MeasureError, KeyError, OSError, subprocess.TimeoutExpired))

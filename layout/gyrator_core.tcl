@@ -20,8 +20,8 @@ set fingers {
     }
 }
 
-# Rows from the bottom. Each group shares a tie strip, and in a PMOS row a well: bulk net,
-# then items. An item is a device, {pair A B} interdigitated ABBA, or {quad MRC ROW}.
+# Rows from the bottom. Each group shares a tie strip, and in a PMOS row a well. A group is its
+# bulk net, then items. An item is a device, {pair A B} interdigitated ABBA, or {quad MRC ROW}.
 # A group with bulk "-" gets no tie strip and holds the capacitors.
 set rows {
     {n {vss {quad XM1 0} {quad XM3 0} {pair XC1.XEM1p XC1.XEM2p} XC1.XEDp {pair XC1.XEM1n XC1.XEM2n}
@@ -77,7 +77,7 @@ proc fail {message} {
     exit 1
 }
 
-# Read the subcircuits: ports, parameters, and devices as {nets model parameters}
+# Read each subcircuit's ports, parameters, and devices as {nets model parameters}
 proc split_words {words} {
     set names {}
     set parameters {}

@@ -12,7 +12,6 @@ crossings: logic
 rshunt:
 	python3 -m gyrator.crossings rshunt --jobs $(RECORDS_JOBS)
 
-
 # Rank the device groups by their share of the mismatch spread
 contributors:
 	python3 -m gyrator.contributors --jobs $(RECORDS_JOBS)

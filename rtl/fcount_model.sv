@@ -19,10 +19,10 @@ module fcount_model (
     // Enable chains
     // An edge count reaches 2 after two clock edges with the pin and RST_N high. A chain
     // that saw an unknown pin is unsure until two such edges fill it again.
-    int en_edges = 0;
-    int test_edges = 0;
-    bit en_unsure = 1'b1;
-    bit test_unsure = 1'b1;
+    localparam int EN_CHAIN = 0;
+    localparam int TEST_CHAIN = 1;
+    int edges [2] = '{0, 0};
+    bit unsure [2] = '{1'b1, 1'b1};
 
     // Oscillation as the count sees it, one, two and three gated edges late
     bit seen_1, seen_2, seen_3;
@@ -35,13 +35,44 @@ module fcount_model (
         unknown = 1'b1;
     end
 
+    function automatic logic chain_pin(input int chain);
+        return (chain == EN_CHAIN) ? en : test;
+    endfunction
+
+    function automatic bit chain_stopped(input int chain);
+        return !unsure[chain] && edges[chain] < 2;
+    endfunction
+
+    function automatic bit chain_full(input int chain);
+        return !unsure[chain] && edges[chain] == 2;
+    endfunction
+
     function automatic bit stopped();
-        return (!en_unsure && en_edges < 2) || (!test_unsure && test_edges < 2);
+        return chain_stopped(EN_CHAIN) || chain_stopped(TEST_CHAIN);
     endfunction
 
     function automatic bit running();
-        return !en_unsure && !test_unsure && en_edges == 2 && test_edges == 2;
+        return chain_full(EN_CHAIN) && chain_full(TEST_CHAIN);
     endfunction
+
+    // Clear a chain at once on a low pin
+    task automatic clear_chain(input int chain);
+        if (rst_n === 1'b0 || chain_pin(chain) === 1'b0) begin
+            edges[chain] = 0;
+            unsure[chain] = 1'b0;
+        end else if (rst_n !== 1'b1 || chain_pin(chain) !== 1'b1) begin
+            edges[chain] = 0;
+            unsure[chain] = 1'b1;
+        end
+    endtask
+
+    // Fill a chain on a clock edge
+    task automatic step_chain(input int chain);
+        if (rst_n === 1'b1 && chain_pin(chain) === 1'b1) begin
+            if (edges[chain] < 2) edges[chain] = edges[chain] + 1;
+            if (edges[chain] == 2) unsure[chain] = 1'b0;
+        end
+    endtask
 
     task automatic clear_count();
         seen_1 = 1'b0;
@@ -96,24 +127,10 @@ module fcount_model (
         if (elapsed >= FULL_COUNT) report(FULL_COUNT);
     endtask
 
-    // Clear a chain at once on a low pin
+    // Clear the chains on a pin change
     always @(rst_n, en, test) begin
-        if (rst_n === 1'b0 || en === 1'b0) begin
-            en_edges = 0;
-            en_unsure = 1'b0;
-        end else if (rst_n !== 1'b1 || en !== 1'b1) begin
-            en_edges = 0;
-            en_unsure = 1'b1;
-        end
-
-        if (rst_n === 1'b0 || test === 1'b0) begin
-            test_edges = 0;
-            test_unsure = 1'b0;
-        end else if (rst_n !== 1'b1 || test !== 1'b1) begin
-            test_edges = 0;
-            test_unsure = 1'b1;
-        end
-
+        clear_chain(EN_CHAIN);
+        clear_chain(TEST_CHAIN);
         settle();
     end
 
@@ -123,16 +140,8 @@ module fcount_model (
         bit counting;
 
         counting = running();
-
-        if (rst_n === 1'b1 && en === 1'b1) begin
-            if (en_edges < 2) en_edges = en_edges + 1;
-            if (en_edges == 2) en_unsure = 1'b0;
-        end
-
-        if (rst_n === 1'b1 && test === 1'b1) begin
-            if (test_edges < 2) test_edges = test_edges + 1;
-            if (test_edges == 2) test_unsure = 1'b0;
-        end
+        step_chain(EN_CHAIN);
+        step_chain(TEST_CHAIN);
 
         if (counting && !unknown) count_edge();
         settle();

@@ -73,9 +73,19 @@ module fcount_tb;
         return (^{code, valid}) === 1'bx;
     endfunction
 
+    // Check the outputs against a wanted code
+    task automatic expect_outputs(input logic [9:0] wanted_code, input logic wanted_valid, input string where,
+                                  input string source = "expected");
+        if (outputs_unknown())
+            count_unknown(where);
+        else if (code !== wanted_code || valid !== wanted_valid)
+            fail($sformatf("%s: code %0d valid %b, %s code %0d valid %b",
+                           where, code, valid, source, wanted_code, wanted_valid));
+    endtask
+
     // Compare with the model
-    // While the model is unsure (an unknown osc or enable while counting), the outputs are
-    // not judged; a stop clears the doubt, and the cases check the counter after it.
+    // Leave the outputs unjudged while the model is unsure after an unknown OSC or enable.
+    // A stop clears the doubt, and the cases check the counter after it.
     task automatic compare(input string where);
         if (!reset_seen) return;
         if (expected_unknown) begin
@@ -83,22 +93,10 @@ module fcount_tb;
             return;
         end
         cycles_checked = cycles_checked + 1;
-        if (outputs_unknown())
-            count_unknown(where);
-        else if (code !== expected_code || valid !== expected_valid)
-            fail($sformatf("%s: code %0d valid %b, model code %0d valid %b",
-                           where, code, valid, expected_code, expected_valid));
+        expect_outputs(expected_code, expected_valid, where, "model");
     endtask
 
     always @(negedge clk) compare("cycle");
-
-    task automatic expect_outputs(input logic [9:0] wanted_code, input logic wanted_valid, input string where);
-        if (outputs_unknown())
-            count_unknown(where);
-        else if (code !== wanted_code || valid !== wanted_valid)
-            fail($sformatf("%s: code %0d valid %b, expected code %0d valid %b",
-                           where, code, valid, wanted_code, wanted_valid));
-    endtask
 
     // Random numbers
     function automatic longint pick(input longint low, input longint high);
@@ -220,6 +218,15 @@ module fcount_tb;
             expect_outputs(10'd0, 1'b0, "1 ns after a stop");
     endtask
 
+    // Hold a stop, then run
+    task automatic restart(input logic stop_rst_n, input logic stop_en, input logic stop_test,
+                           input int stopped_cycles, input int running_cycles);
+        set_pins(stop_rst_n, stop_en, stop_test);
+        wait_cycles(stopped_cycles);
+        set_pins(1'b1, 1'b1, 1'b1);
+        wait_cycles(running_cycles);
+    endtask
+
     task automatic progress(input string what);
         $display("fcount_tb: %s (cycle %0d, failures %0d, unknown outputs %0d)",
                  what, cycle, failures, unknown_outputs);
@@ -291,51 +298,30 @@ module fcount_tb;
         start_oscillation(2_345_678, 45, 0, 1_234_567);
 
         progress("TEST rising with EN high");
-        set_pins(1'b1, 1'b1, 1'b0);
-        wait_cycles(5);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(full_run);
+        restart(1'b1, 1'b1, 1'b0, 5, full_run);
 
         progress("EN cycled with TEST high");
-        set_pins(1'b1, 1'b0, 1'b1);
-        wait_cycles(3);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(400);
+        restart(1'b1, 1'b0, 1'b1, 3, 400);
         en = 1'b0;
         #20_000;
         expect_outputs(10'd0, 1'b0, "during a 20 ns EN low pulse");
         en = 1'b1;
         wait_cycles(full_run);
-        set_pins(1'b1, 1'b0, 1'b1);
-        wait_cycles(1);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(full_run);
+        restart(1'b1, 1'b0, 1'b1, 1, full_run);
 
         progress("TEST cycled with EN high");
-        set_pins(1'b1, 1'b1, 1'b0);
-        wait_cycles(2);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(250);
-        set_pins(1'b1, 1'b1, 1'b0);
-        wait_cycles(1);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(full_run);
+        restart(1'b1, 1'b1, 1'b0, 2, 250);
+        restart(1'b1, 1'b1, 1'b0, 1, full_run);
 
         progress("EN and TEST rising and falling together");
-        set_pins(1'b1, 1'b0, 1'b0);
-        wait_cycles(4);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(full_run);
+        restart(1'b1, 1'b0, 1'b0, 4, full_run);
         set_pins(1'b1, 1'b0, 1'b0);
         wait_cycles(4);
 
         progress("RST_N low in the middle of a count");
         set_pins(1'b1, 1'b1, 1'b1);
         wait_cycles(600);
-        set_pins(1'b0, 1'b1, 1'b1);
-        wait_cycles(2);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(full_run);
+        restart(1'b0, 1'b1, 1'b1, 2, full_run);
         rst_n = 1'b0;
         #30_000;
         expect_outputs(10'd0, 1'b0, "during a 30 ns RST_N low pulse");
@@ -356,21 +342,15 @@ module fcount_tb;
     // Stopped and slow oscillations report a full count
     task automatic stopped_cases();
         progress("oscillator stopped low");
-        set_pins(1'b1, 1'b1, 1'b0);
         osc = 1'b0;
-        wait_cycles(2);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(1000);
+        restart(1'b1, 1'b1, 1'b0, 2, 1000);
         expect_outputs(10'd0, 1'b0, "1000 cycles without an edge");
         wait_cycles(40);
         expect_outputs(FULL, 1'b1, "1040 cycles without an edge");
         set_pins(1'b1, 1'b1, 1'b0);
 
         progress("oscillator stopped low, EN rising last");
-        set_pins(1'b1, 1'b0, 1'b1);
-        wait_cycles(2);
-        set_pins(1'b1, 1'b1, 1'b1);
-        wait_cycles(1040);
+        restart(1'b1, 1'b0, 1'b1, 2, 1040);
         expect_outputs(FULL, 1'b1, "1040 cycles after EN rose");
         set_pins(1'b1, 1'b1, 1'b0);
 

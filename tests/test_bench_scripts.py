@@ -1,4 +1,4 @@
-# Tests of the tone command and the test-mode code reader
+# Bench script tests
 
 import numpy as np
 import pytest

@@ -45,35 +45,28 @@ def test_prints_the_worst_of_both_corners(tmp_path, capsys):
                        "route_violations": 0, "derate_pct": 5}
 
 
-def test_missing_corner_fails(tmp_path):
+def drop_fast_corner(text):
+    return "".join(line for line in text.splitlines(True) if "fast" not in line)
+
+
+@pytest.mark.parametrize("name, edit, message", [
+    pytest.param("reports/6_corners.rpt", drop_fast_corner, "lacks fast setup, fast hold", id="missing_corner"),
+    pytest.param("reports/6_corners.rpt", lambda text: text + "slow recovery 12.0\n", "cannot read line",
+                 id="unparsed_line"),
+    pytest.param("reports/6_corners.rpt",
+                 lambda text: text.replace("fast hold 0.1259", "fast hold 1000000015047466219876688855040.0000"),
+                 "no hold path timed at fast", id="untimed_corner"),
+    pytest.param("reports/6_timing.sdc", lambda text: text.replace("set_timing_derate -early 0.9500\n", ""),
+                 "sets no derate for -early", id="late_derate_alone"),
+    pytest.param("logs/5_2_route.json", lambda text: '{"detailedroute__route__wirelength": 3516}\n',
+                 "no violation count", id="route_count_missing"),
+])
+def test_edited_report_fails(tmp_path, name, edit, message):
     flow, sources = flow_run(tmp_path)
-    corners = flow / "reports" / "6_corners.rpt"
-    corners.write_text("".join(line for line in corners.read_text().splitlines(True) if "fast" not in line))
-    with pytest.raises(FlowError, match="lacks fast setup, fast hold"):
-        logic_flow.main(flow, sources)
-
-
-def test_unparsed_line_fails(tmp_path):
-    flow, sources = flow_run(tmp_path)
-    corners = flow / "reports" / "6_corners.rpt"
-    corners.write_text(corners.read_text() + "slow recovery 12.0\n")
-    with pytest.raises(FlowError, match="cannot read line"):
-        logic_flow.main(flow, sources)
-
-
-def test_untimed_corner_fails(tmp_path):
-    flow, sources = flow_run(tmp_path)
-    corners = flow / "reports" / "6_corners.rpt"
-    corners.write_text(corners.read_text().replace("fast hold 0.1259", "fast hold 1000000015047466219876688855040.0000"))
-    with pytest.raises(FlowError, match="no hold path timed at fast"):
-        logic_flow.main(flow, sources)
-
-
-def test_late_derate_alone_fails(tmp_path):
-    flow, sources = flow_run(tmp_path)
-    sdc = flow / "reports" / "6_timing.sdc"
-    sdc.write_text(sdc.read_text().replace("set_timing_derate -early 0.9500\n", ""))
-    with pytest.raises(FlowError, match="sets no derate for -early"):
+    path = flow / name
+    path.write_text(edit(path.read_text()))
+    report(f"{name} edited, expecting {message!r}")
+    with pytest.raises(FlowError, match=message):
         logic_flow.main(flow, sources)
 
 
@@ -87,13 +80,6 @@ def test_smallest_derate_is_read(tmp_path):
     derate = logic_flow.read_derate(sdc)
     report(f"derate {derate:.3f} % from a 3 % late clock net derate")
     assert abs(derate - 3) < 1e-9
-
-
-def test_route_count_missing_fails(tmp_path):
-    flow, sources = flow_run(tmp_path)
-    (flow / "logs" / "5_2_route.json").write_text('{"detailedroute__route__wirelength": 3516}\n')
-    with pytest.raises(FlowError, match="no violation count"):
-        logic_flow.main(flow, sources)
 
 
 def test_stale_report_fails(tmp_path):

@@ -1,5 +1,4 @@
-# Generates rlc_ac.txt and rlc_tran.txt, the ngspice wrdata files of an ideal series RLC used by tests/test_measure.py.
-# Run from anywhere with: bash tests/cases/make_rlc_cases.sh
+# RLC test cases
 set -euo pipefail
 
 cases=$(cd "$(dirname "$0")" && pwd)
