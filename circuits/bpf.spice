@@ -1,5 +1,5 @@
 * Inductorless band-pass filter, top
-.subckt bpf in out va vb ibias en test osc enl testl vdd vddl vss
+.subckt bpf in out va vb ibias en test osc enl testl vdd vddl vddc vss
 * series resonator: Cs from IN to A, the gyrator inductor from A to B, R from B to VCM
 XCS1 a in cap_cmim w=57.7u l=57.7u
 XCS2 a in cap_cmim w=57.7u l=57.7u
@@ -31,11 +31,17 @@ XC3 p3 n3 b w3 vw0 vnc vpc vbn vbp en vdd vss cdba ratio=8
 XB ibias en va a b c vcm vw0 vw0b vnc vpc vbn vbp rdy vdd vss bias
 * OUT copies node B
 XO b out en vbn vdd vss outamp
-* production test path; osc, enl and testl feed the counter, which runs in co-simulation
+* production test path; osc, enl and testl feed the counter on its rail vddc
 XT test en rdy c w1 vw0 p1 n1 va vbi vbp vdd vss testmode
-XLE en enl vdd vddl vss lvlshift
-XLT test testl vdd vddl vss lvlshift
 XS out en test osc vddl vdd vss slicer
+XLT test testl vdd vddl vss lvlshift
+
+* counter rail and enable
+* The rail is switched off in power-down, where the counter's leakage alone exceeded the
+* power-down budget. The counter's enable follows the wake-up timer, so its flip-flops are
+* held clear until their rail has settled.
+XCR en vddc vddl vdd vss counter_rail
+XLE rdy enl vdd vddl vss lvlshift
 
 * estimated wire loads outside the drawn core, 20 fF per signal net of the resonator and 10 fF
 * per CDBA input

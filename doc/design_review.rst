@@ -127,10 +127,12 @@ Cases from the second review
      - The power-down row cannot see the counter's leakage or its running clock, since the
        counter runs in co-simulation with no supply current.
      - risks idd_powerdown
-     - The power-down bench now runs the routed counter at transistor level with CLK at
-       10 MHz, and counts its VDDL current. The row is then missed (4.46 uA at tt, 7.65 uA at
-       ff_hot), since the counter's leakage and its ungated clock branch draw more than 1 uA.
-     - ``powerdown`` at every corner; the miss is listed in ``signoff/pending``.
+     - The power-down bench runs the routed counter at transistor level with CLK at 10 MHz,
+       and counts its VDDL current. On VDDL the counter alone drew 3.3 to 7.7 uA, so the
+       counter now sits on its own rail (``counter_rail``), a thick-oxide header that EN
+       switches off, and its enable follows the wake-up timer.
+     - ``powerdown`` at every corner, 0.021 to 0.023 uA in a ``signoff sim`` run at tt,
+       ss_cold and ff_hot.
    * - R2-3
      - Cycling EN with TEST high resumes an old count and reports a false code with VALID.
      - wrong code

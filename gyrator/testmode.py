@@ -12,7 +12,7 @@ from gyrator.post import read_sweep, real_vector, ac_response
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1800
-BLOCKS = ["mrc", "wbuf", "cdba", "gyrator_core", "bias", "outamp", "vcmdrv", "testmode", "lvlshift", "slicer", "bpf"]
+BLOCKS = ["mrc", "wbuf", "cdba", "gyrator_core", "bias", "outamp", "vcmdrv", "testmode", "lvlshift", "slicer", "counter_rail", "bpf"]
 F_CLK = 10e6
 PERIODS = 8
 

@@ -2,6 +2,6 @@
 
 .PHONY: model-record
 
-# Compare the model's 64-point tuning curve with the whole filter at 8 VB points, at each corner
+# Compare the model's 64-point tuning curve, noise and THD with the whole filter, at each corner
 model-record: gds
 	python3 -m model.record --jobs $(RECORDS_JOBS)

@@ -26,6 +26,23 @@ W_TESTS = {"w1": "iw1", "w2": "iw2", "w3": "iw3"}
 # Frequencies of every block sweep
 SWEEP = "lin 5 20k 4.02meg"
 
+# Held-node currents copied onto voltages by noiseless CCVSs, since .noise takes only a voltage
+# as its output; the sums give the real parts of the cross-spectra
+SENSES = {"a": ("vha", 1), "b": ("vhb", 1), "c": ("vhc", 1), "nb": ("vhb", -1), "nc": ("vhc", -1)}
+NOISE_OUTPUTS = {"a": "v(s_a)", "b": "v(s_b)", "c": "v(s_c)", "ab": "v(s_a, s_nb)",
+                 "ac": "v(s_a, s_nc)", "bc": "v(s_b, s_nc)", "out": "v(out)"}
+NOISE_SWEEP = "dec 20 100k 4meg"
+NOISE_VECTORS = " onoise_spectrum inoise_spectrum onoise_total inoise_total"
+
+# Half-span and step of the DC sweeps of each held node about VCM, in V. Each DC point costs
+# about as much as a whole AC sweep, and 20 mV steps give the THD of 10 mV steps within 0.01 dB.
+DC_SPAN = 0.2
+DC_STEP = 0.02
+
+# Whole-filter tone runs: periods simulated and time steps per period
+TONE_PERIODS = 25
+TONE_STEPS = 200
+
 
 class DeckError(ValueError):
     """The top netlist cannot be opened as the model expects."""
@@ -127,18 +144,51 @@ def fixture(extra_ports, cell):
     return text
 
 
-def inputs(ac):
-    return [f"Vin src 0 dc {{vdd/2}} ac {ac}", "Rsrc src in 100", "Ven en 0 {vdd}", "Vtest test 0 0"]
+def inputs(ac, tone=None):
+    sine = f" sin({{vdd/2}} {tone[0]:.9g} {tone[1]:.9g})" if tone else ""
+    return [f"Vin src 0 dc {{vdd/2}} ac {ac}{sine}", "Rsrc src in 100", "Ven en 0 {vdd}", "Vtest test 0 0"]
 
 
-def blocks_circuit(header, netlist, title):
+def blocks_circuit(header, netlist, title, senses=False):
     subckt, passives = open_top(TOP.read_text())
     tests, sources = passive_tests(passives, "{vdd/2}")
     held = [f"{source} {node} 0 dc {{vdd/2}} ac 0" for node, source in HELD.items()]
     currents = [f"{source} 0 {node} dc 0 ac 0" for node, source in W_TESTS.items()]
+    if senses:
+        held += [f"hs_{name} s_{name} 0 {source} {gain}" for name, (source, gain) in SENSES.items()]
     text = "\n".join([title, f".include {header}", f".include {netlist}", subckt,
                       fixture(" ".join(OPEN_PORTS), "bpf_open"), *inputs(0), *held, *currents, *tests])
     return text, sources
+
+
+def noise_lines(path_of, indent=""):
+    """One .noise for each output, each spectrum written to the file that path_of names."""
+    lines = [f"{indent}* each spectrum is in the plot before its integrated noise"]
+    for name, output in NOISE_OUTPUTS.items():
+        lines += [f"{indent}noise {output} vin {NOISE_SWEEP}", f"{indent}setplot previous",
+                  f"{indent}set name = \"{path_of(name)}\"", f"{indent}wrdata $name onoise_spectrum",
+                  f"{indent}destroy all"]
+    return lines
+
+
+def dc_sweep_lines(path_of, vcm, indent=""):
+    """One DC sweep of each held node about VCM, the node set back to VCM after it."""
+    currents = " ".join(f"i({source})" for source in HELD.values())
+    lines = []
+    for node, source in HELD.items():
+        lines += [f"{indent}dc {source} {vcm - DC_SPAN:.9g} {vcm + DC_SPAN + DC_STEP / 2:.9g} {DC_STEP:g}",
+                  f"{indent}set name = \"{path_of(node)}\"", f"{indent}wrdata $name {currents} v(out)",
+                  f"{indent}alter {source} dc = {vcm:.9g}"]
+    return lines
+
+
+def held_sweep_lines(path_of, indent=""):
+    """One AC sweep for each held node, driven alone."""
+    lines = []
+    for node, source in HELD.items():
+        lines += [f"{indent}alter {source} acmag = 1", f"{indent}ac {SWEEP}",
+                  f"{indent}wrdata {path_of(node)} {' '.join(probes())}", f"{indent}alter {source} acmag = 0"]
+    return lines
 
 
 def probes():
@@ -162,9 +212,10 @@ def operating_point_deck(header, netlist, vb):
     return text + "\n" + "\n".join(control) + "\n"
 
 
-def blocks_deck(header, netlist, vb_values, vcm, nodesets, folder):
-    """Gyrator blocks held at VCM on nodes A, B and C, swept over VB in one run."""
-    text, sources = blocks_circuit(header, netlist, "Model blocks: the gyrator held at nodes A, B and C")
+def blocks_deck(header, netlist, vb_values, vcm, nodesets, folder, noise=False):
+    """Gyrator blocks held at VCM on nodes A, B and C, swept over VB in one run, with their noise
+    and DC sweeps if asked."""
+    text, sources = blocks_circuit(header, netlist, "Model blocks: the gyrator held at nodes A, B and C", noise)
     text = text.replace(" dc {vdd/2} ac 0", f" dc {vcm:.9g} ac 0")
     values = " ".join(f"{vb:.9g}" for vb in vb_values)
     passive_currents = " ".join(f"i({source})" for group in sources.values() for source in group)
@@ -179,8 +230,9 @@ def blocks_deck(header, netlist, vb_values, vcm, nodesets, folder):
         "let k = 0",
         "let vb_k = 0",
         "",
-        "* keep only what is written, since each sweep's plot stays in memory until destroyed",
-        f"save {' '.join(probes())} {passive_currents}",
+        "* keep only what is written, since each sweep's plot stays in memory until destroyed; a",
+        "* .noise under a save list runs only when its own vectors are on the list",
+        f"save {' '.join(probes())} {passive_currents}{NOISE_VECTORS if noise else ''}",
         "",
         "* resonator passives, each on its own source",
         f"ac {SWEEP}",
@@ -207,18 +259,47 @@ def blocks_deck(header, netlist, vb_values, vcm, nodesets, folder):
             f"  wrdata $name {' '.join(probes())}",
             f"  alter {source} acmag = 0",
         ]
+    if noise:
+        lines += noise_lines(lambda name: f"{folder}/noise_{{$&k}}_{name}.txt", "  ")
+        lines += dc_sweep_lines(lambda node: f"{folder}/dc_{node}_{{$&k}}.txt", vcm, "  ")
     lines += ["  destroy all", "  let k = k + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def filter_deck(header, netlist, vb_values, bands, nodesets, folder):
-    """The whole filter's AC response at each VB given, each over its own band."""
+def point_deck(header, netlist, vb, vcm, nodesets, folder, tag):
+    """Held-node sweeps, noise and DC sweeps of the gyrator blocks at one VB."""
+    text, _ = blocks_circuit(header, netlist, "Model point: the gyrator held at nodes A, B and C", senses=True)
+    text = text.replace(" dc {vdd/2} ac 0", f" dc {vcm:.9g} ac 0")
+    lines = [text, *nodesets, ".control", "set wr_singlescale", "set wr_vecnames", f"alter vvb dc = {vb:.9g}", ""]
+    lines += held_sweep_lines(lambda node: f"{folder}/{node}_{tag}.txt")
+    lines += ["destroy all", ""]
+    lines += noise_lines(lambda name: f"{folder}/noise_{tag}_{name}.txt")
+    lines += ["", "* DC sweeps last, each about VCM"]
+    lines += dc_sweep_lines(lambda node: f"{folder}/dc_{node}_{tag}.txt", vcm)
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def filter_deck(header, netlist, vb_values, bands, nodesets, folder, noise=False):
+    """The whole filter's AC response at each VB given, each over its own band, with its output noise if asked."""
     lines = ["Model check: the whole filter's AC response", f".include {header}", f".include {netlist}",
              f".include {TOP}", FIXTURE.read_text(), *inputs(1), *nodesets,
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (vb, (start, stop)) in enumerate(zip(vb_values, bands)):
         lines += [f"alter vvb dc = {vb:.9g}", f"ac dec 200 {start:.6g} {stop:.6g}",
                   f"wrdata {folder}/filter_{index}.txt v(out) v(in)"]
+        if noise:
+            lines += [f"noise v(out) vin dec 200 {start:.6g} {stop:.6g}", "setplot previous",
+                      f"wrdata {folder}/filter_noise_{index}.txt onoise_spectrum", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def tone_deck(header, netlist, vb, f, peak, nodesets, path):
+    """The whole filter in transient at one VB with a tone of the peak amplitude at IN."""
+    lines = [f"Model check: the whole filter with a {2e3 * peak:.0f} mVpp tone at {f / 1e3:.6g} kHz",
+             f".include {header}", f".include {netlist}", f".include {TOP}", FIXTURE.read_text(),
+             *inputs(1, (peak, f)), *nodesets, ".control", "set wr_singlescale", "set wr_vecnames",
+             f"alter vvb dc = {vb:.9g}", f"tran {1 / (TONE_STEPS * f):.6g} {TONE_PERIODS / f:.6g} 0 {1 / (TONE_STEPS * f):.6g}",
+             f"wrdata {path} v(out) v(in)"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 

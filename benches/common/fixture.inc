@@ -13,7 +13,7 @@ XPR1 gref gref vdd_ref vdd_ref sg13_hv_pmos w=8u l=4u as=3.84p ad=3.84p ps=16.96
 XPR2 ibias gref vdd vdd sg13_hv_pmos w=8u l=4u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 
 * filter, loaded by the readout input
-X1 in out va vb ibias en test osc enl testl vdd vddl 0 bpf
+X1 in out va vb ibias en test osc enl testl vdd vddl vddc 0 bpf
 Cload out 0 5p
 * standard-cell inputs of the counter
 Cosc osc 0 5f

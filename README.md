@@ -40,7 +40,8 @@ Q = 1/(2 pi f0 Cs R).
 | outamp | `circuits/outamp.spice` | unity-gain two-stage amplifier from node B to OUT |
 | testmode | `circuits/testmode.spice` | limiter, MRC5 and start-up kick |
 | slicer | `circuits/slicer.spice` | AC-coupled self-biased slicer with hysteresis, output on VDDL |
-| lvlshift | `circuits/lvlshift.spice` | EN and TEST down-shift to VDDL, first inverter on VDD |
+| lvlshift | `circuits/lvlshift.spice` | RDY and TEST down-shift to VDDL, first inverter on VDD |
+| counter_rail | `circuits/counter_rail.spice` | thick-oxide header that switches VDDL onto the counter's rail VDDC with EN |
 | fcount | `rtl/fcount.sv`, `circuits/fcount_a.spice`, `flow/` | period counter, run in ngspice through d_cosim and Icarus, and routed in sg13g2_stdcell by the OpenROAD flow |
 | bpf | `circuits/bpf.spice` | the analog top with Cs, C (cap_cmim) with its lead resistor Rz, R (rppd), and estimated wire loads outside the drawn core |
 
@@ -49,13 +50,14 @@ Q = 1/(2 pi f0 Cs R).
 | port | domain | use |
 |---|---|---|
 | VDD, VSS | 3.0 to 3.6 V | analog supply |
-| VDDL | 1.2 V | slicer output stage, down-shifters and counter |
+| VDDL | 1.2 V | slicer output stage, down-shifters and counter rail switch |
+| VDDC | VDDL when EN is high | counter's switched rail, off in power-down |
 | IN | analog | input, AC-coupled by Cs; source impedance at most 100 Ohm; driven or AC-grounded in test mode |
 | OUT | analog | band-pass output at the VCM level |
 | VA, VB | analog | MRC gates: VA 3.0 V, VB 1.8 to 2.95 V tunes f0 |
 | IBIAS | analog | 10 uA reference current drawn from VDD |
 | EN, TEST | 3.3 V logic | enable and production test mode |
-| OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted EN and TEST, to the counter |
+| OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted RDY and TEST, to the counter |
 | CLK, RST_N | VDDL logic | 10 MHz counter clock and reset |
 | CODE[9:0], VALID | VDDL logic | CLK cycles in 8 oscillation periods, code ready |
 

@@ -44,14 +44,15 @@ MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
 | port | domain | use |
 |---|---|---|
 | VDD, VSS | 3.0 to 3.6 V | analog supply |
-| VDDL | 1.2 V | slicer output stage, down-shifters and counter |
+| VDDL | 1.2 V | slicer output stage, down-shifters and counter rail switch |
+| VDDC | VDDL when EN is high | counter's switched rail, off in power-down |
 | IN | analog | input, AC-coupled by Cs; source impedance at most 100 Ohm; driven or AC-grounded in test mode |
 | OUT | analog | band-pass output at the VCM level (about 1.75 to 1.86 V); load up to 5 pF |
 | VA | analog | MRC reference gate, 3.0 V |
 | VB | analog | tuning voltage, 1.8 to 2.95 V; draws about 15 uA while EN is high |
 | IBIAS | analog | 10 uA reference current drawn from VDD |
 | EN, TEST | 3.3 V logic | enable and production test mode; they switch between 1.3 and 1.6 V |
-| OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted EN and TEST, to the counter |
+| OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted RDY and TEST, to the counter |
 | CLK, RST_N | VDDL logic | 10 MHz counter clock and active-low reset |
 | CODE[9:0], VALID | VDDL logic | CLK cycles in 8 oscillation periods, and code ready |
 
@@ -117,12 +118,15 @@ tt and 50 mVpp at ff_hot.
 
 ## Power-down
 
-With EN low every bias line of the analog blocks is off, VB's divider is open and the counter's
-clock gate is closed. The analog part then draws 0.007 to 0.16 uA at 85 C and 3.6 V. The
-counter, simulated at transistor level from its routed netlist with CLK still running at
-10 MHz, adds 3.6 to 8.1 uA on VDDL, so the whole IP misses the specification's 1 uA. Its
-leakage at ff_hot (1.75 uA) and the clock branch ahead of the gate, which feeds the EN and TEST
-synchronisers, both count. Until that is mended, stop CLK or switch VDDL off in power-down.
+With EN low every bias line of the analog blocks is off, VB's divider is open, the counter's
+rail VDDC is switched off from VDDL and the clock gate is closed. The whole IP then draws 0.021
+to 0.023 uA at 85 C and 3.6 V with CLK still running at 10 MHz, the counter simulated at
+transistor level from its routed netlist (`signoff sim` run of the powerdown bench at tt,
+ss_cold and ff_hot). You can leave CLK running in power-down.
+
+When EN rises, the switch connects VDDC to VDDL, and the counter is held clear until
+the wake-up timer asserts RDY. Decouple VDDL as for any logic supply; the rail switch adds at
+most 65 Ohm in series, and its own 25 pF holds a clock edge's droop to 40 mV.
 
 ## Test mode
 
@@ -201,7 +205,5 @@ the worst of the three) and give the model curve's distance from a straight line
   MRC quad's second harmonic under one-sided drive, and three attempts are in the design notes.
 - The test-mode code error over mismatch reaches 6.4%, with 3% of it systematic.
 - The output noise, a stretch row, is 320 to 380 uVrms against 100 uVrms.
-- The power-down current misses 1 uA once the counter's own current is counted (above).
-- The crossing corners (slow transistors at 85 C, fast at -20 C, and passives against
-  transistors) were run on the cut before the CDBA mirrors were lengthened, and not again.
-- The model predicts f0, Q and peak gain; output noise and THD are not in it.
+- At the crossing corner of slow transistors at -20 C and 3.0 V with bcs passives, the test-mode
+  code error is 5.3% against 5% (make crossings at commit 34dd282, Crossing corners record).

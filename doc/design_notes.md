@@ -329,32 +329,47 @@ powerdown, extracted core) then finished every run, though ac500, noise and wake
 the fallback at 13 or 14 of their search's steps. Q at ss_cold came out 3.8126 against 3.8107
 without the option, and wake-up 6 us in both.
 
-## The counter's power-down current (open)
+## The counter's power-down current
 
 The power-down bench runs the routed counter at transistor level (`build/logic/fcount.spice`,
 written by `make logic-spice` from the flow's final netlist), so its VDDL current is part of
-ipd_ua. With EN low and CLK at 10 MHz, at 85 C and 3.6 V, ipd_ua is 4.46 uA at tt, 3.30 uA at
-ss_cold and 7.65 uA at ff_hot, against 1 uA in the specification. Before the change the same
-bench gave 0.0068 uA at tt and 0.151 uA at ff_hot (`signoff sim`, not a CI run).
+ipd_ua. With EN low and CLK at 10 MHz, at 85 C and 3.6 V, ipd_ua was 4.46 uA at tt, 3.30 uA at
+ss_cold and 7.65 uA at ff_hot with the counter on VDDL, against 1 uA in the specification.
+The counter's leakage at the operating point, with CLK low, was 0.26 uA at tt and 1.75 uA at
+ff_hot, so at ff_hot the leakage alone was past the row. The rest was the clock, which still
+runs into the EN and TEST synchronisers and the clock gate while EN is low.
 
-Two parts make up the counter's current. Its leakage at the operating point, with CLK low, is
-0.26 uA at tt and 1.75 uA at ff_hot, so at ff_hot the leakage alone is past the row. The rest is
-the clock, which still runs into the EN and TEST synchronisers and the clock gate while EN is
-low: the ungated branch holds nine sg13g2_buf_4, of which three are delay buffers that the
-clock tree builder adds to match the gated branch's latency (`-delay_buffer_derate 0` did not
-remove them). Cures not yet tried are a VDDL switch for the counter in power-down, and an ENL gate
-at the clock root ahead of the synchronisers, which changes the RTL.
+The fix is a switched rail for the counter (`counter_rail`). A thick-oxide PMOS header of
+400 um by 0.45 um connects VDDL to the counter's rail VDDC while EN is high. Its gate is driven
+from an inverter on VDD, so in power-down the gate sits 2.3 V above its source. A thin-oxide
+header of the same drive was rejected, because at ff and 85 C it leaks 4.3 nA per um against
+13.9 pA per um for the thick-oxide device with its gate at its source. The counter's enable
+now follows the bias block's wake-up timer (RDY) instead of EN, so the flip-flops are held
+clear until their rail has settled. Standalone runs of the switch gave these figures:
 
-The counter's rail ramps up from VDDL over the first microsecond of the run, because with its
-37 flip-flops powered the operating point failed at ss_cold (gmin and source stepping and the
-transient fallback). VDDL is averaged over the last ten clock periods only, with the clock
-started 1.1 us before the end, since each period at transistor level takes about ten seconds
-to simulate.
+| figure | ss, -20 C, 1.08 V | tt, 27 C, 1.2 V | ff, 85 C, 1.32 V |
+|---|---|---|---|
+| header on-resistance | 65 Ohm | 43 Ohm | 36 Ohm |
+| header leakage, EN low | 6 fA | 22 pA | 1.5 nA |
+| charge of one clock period | 1.46 pC | 1.5 to 1.7 pC | 2.0 to 2.3 pC |
+| counter's average current | 13.2 uA | 15.5 uA | 21.0 uA |
+| deepest rail droop on a clock edge | 25 mV | 40 mV | 24 mV |
 
-With the counter's transistors in the deck, the VDD part of ipd_ua at ff_hot fell from 151 nA to
-18.5 nA with the counter's rail at VDDL from the start, and to 25.4 nA with the ramp. A run of the same deck without any counter gave a VDD current that decays from 345 nA at
-0.1 us to 124 nA at 10 us, so at ff_hot the VDD figure depends on the operating point that
-ngspice finds in power-down. This was not pursued further.
+The charge and current were taken from the routed counter running on an ideal rail (EN and
+TEST high, OSC at 500 kHz), and the droop from that current applied to the switch and its
+25 pF decoupling alone. The counter could not be simulated on the switched rail itself,
+because ngspice stopped with "timestep too small" on the rail node at the first clock edges
+with every option tried (gear integration, itl4, reltol 1e-3, no cshunt, raised gmin). With
+the rail off the counter converges. The decoupling is a thin-oxide NMOS gate, which leaks
+8.2 uA at ff and 85 C when the rail is on, so it costs nothing in power-down.
+
+The power-down bench now settles for 140 us before it averages. The operating point that
+ngspice finds in power-down leaves the filter's high-impedance nodes (node C and the CDBA
+mirror gates) away from their leakage balance, and the current they draw from VDD falls from
+25 uA at the first step to 0.73 uA at 10 us and 0.03 uA at 100 us (tt, 85 C, 3.6 V). The
+earlier figures at 10 us held part of this decay. With the switched rail and the longer
+settling, ipd_ua is 0.021 uA at tt, 0.022 uA at ss_cold and 0.023 uA at ff_hot
+(`signoff sim signoff/bpf.toml powerdown --corner tt,ff_hot,ss_cold`, not a CI run).
 
 ## A planted fault that no longer applied
 

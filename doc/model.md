@@ -1,9 +1,10 @@
 # Filter model
 
 The model in `model/` predicts f0, Q and peak gain of the filter over 64 VB points from small-signal
-figures of its blocks, taken at the same corner as the rest of the sign-off run. It is checked
+figures of its blocks, taken at the same corner as the rest of the sign-off run. It also predicts
+the output noise over the half-power band and the harmonic distortion of a tone. It is checked
 against the whole filter's AC response by the `model` bench, which feeds the rows `model_f0` and
-`f0_linearity`.
+`f0_linearity`. Its noise and THD figures are printed for you to read and feed no row.
 
 ## Block sweeps
 
@@ -46,19 +47,58 @@ as the measurement code defines them for the benches. With ideal blocks the equa
 the series RLC, f0 = g/(2 pi sqrt(C Cs)) and Q = sqrt(C/Cs)/(g R), and the unit tests hold them to
 that within 1e-9.
 
+## Output noise
+
+A third ngspice run takes the blocks at the VB where the model's curve crosses 500 kHz, found by
+linear interpolation between curve points. It repeats the held-node sweeps there and runs seven
+noise analyses from 100 kHz to 4 MHz. A current-controlled voltage source copies the current in
+each holding source onto a voltage, because a noise analysis takes only a voltage as its output.
+The spectra of the three currents alone and of their three sums in pairs give the real parts of
+the cross-spectra. The seventh run takes the output amplifier's own noise at OUT with node B held.
+
+The model adds the thermal noise of R into node B and of Rz through C into node C, carries every
+current through the nodal equations to node B and on to OUT, and integrates the density between
+the model's own half-power frequencies. The bench prints the total as `noise_uvrms_model`, and
+each part alone as `noise_a_uvrms_model` to `noise_out_uvrms_model`. The 100 Ohm source resistor
+is not in the model. With ideal blocks only R is left, and over the half-power band of the series
+RLC its noise integrates to 4kTR (f0/Q)(1 - pi/4), which the unit tests hold to within 1e-6.
+
+## Distortion
+
+The same run sweeps each held node in DC from 0.2 V below VCM to 0.2 V above in 20 mV steps. A
+fifth-degree polynomial fitted to each current gives its first three Taylor coefficients about VCM,
+and the slopes of the four gyration paths must agree with their AC figures at 20 kHz within 5%.
+The model then solves the nodal equations order by order. The squares of the tone's node voltages
+drive the equations at 2f, and the cubes together with the products of the first and second order
+drive them at 3f. The output amplifier adds its own coefficients against node B.
+
+The bench prints `thd_50mvpp_dbc_model` to `thd_400mvpp_dbc_model` for a 500 kHz tone at IN,
+and `hd2_dbc_model`, `hd3_dbc_model` and `thd_dbc_model` at 200 mVpp, the amplitude of the THD
+row. THD here is HD2 and HD3 alone, while the `thd` bench sums harmonics 2 to 9. The
+coefficients are static, so the model leaves out the blocks' memory at 500 kHz, the products of
+two nodes' voltages, terms above the cubic and the compression of the tone itself. Its HD2 rises
+6 dB and its HD3 12 dB for each doubling of the input, and you should read it as an estimate once
+the whole filter's figures stop doing so.
+
 ## Running it
 
-`signoff sim signoff/bpf.toml model --corner tt` runs the bench at one corner in about two
-minutes. It prints the figures above for the VB point nearest 500 kHz, and for the curve points
+`signoff sim signoff/bpf.toml model --corner tt` runs the bench at one corner in under three
+minutes, of which the DC sweeps take about 20 s. It prints the figures above for the VB point nearest 500 kHz, and for the curve points
 nearest 250 kHz, 500 kHz and 1 MHz it prints the model's and the whole filter's f0, Q and peak
 gain. `f0_error_pct` is the worst f0 difference of the three, in % of the transistor f0.
 `f0_linearity_pct` is the largest distance of the model's f0 from its least-squares line in VB,
 over the points that tune 250 kHz to 1 MHz, in % of f0 at that point. The run folder holds the
-64-point curve as `model_tuning.csv`.
+64-point curve as `model_tuning.csv` and the model's THD against amplitude as `model_thd.csv`.
 
 `make model-record` runs the same bench at tt, ss_cold and ff_hot with the whole filter simulated
-at 8 curve points spread over 250 kHz to 1 MHz, and writes `build/records/model/model_tuning.csv`
-and the run times in `build/records/model/runs.csv`.
+at 8 curve points spread over 250 kHz to 1 MHz. In that run the block sweep also takes the noise
+and the DC sweeps at all 64 VB points, so the curve carries the model's noise and its THD for a
+200 mVpp tone at each point's f0. The whole filter gets a noise analysis at the 8 points, a
+200 mVpp tone in transient at each of them, and the four tones of the amplitude sweep at the
+model's 500 kHz VB. The record writes `build/records/model/model_tuning.csv`,
+`build/records/model/model_thd.csv` and the run times in `build/records/model/runs.csv`. The noise
+and DC sweeps at every VB point and the twelve tones make each corner's run take some 45 minutes,
+so set `RECORDS_JOBS` to the number of ngspice runs your machine can spare.
 
 ## Limits
 
@@ -66,5 +106,6 @@ The blocks are characterised with nodes A, B and C at VCM. A DC current left on 
 the filter's own nodes off VCM, where the MRCs no longer have the g that was measured, so the
 model is valid only while those offsets stay small. The planted fault `cdba_output_mirror`
 (a 4:5 output mirror in every CDBA) shows this: at tt it leaves node A 0.49 V off VCM at the
-250 kHz setting and the model's f0 8.4% from the transistors'. Output noise and THD over an
-amplitude sweep are not part of the model yet.
+250 kHz setting and the model's f0 8.4% from the transistors'. The noise and THD figures rest on
+the same held operating point, and the DC sweeps reach only 0.2 V from VCM, while node A swings
+about Q times the input at f0.
