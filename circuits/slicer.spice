@@ -31,9 +31,9 @@ XMNP2 stage1 precharge gate vss sg13_hv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.
 XCC gate in cap_cmim w=36u l=36u $ 2 pF, ten times the gate and Rf end load
 XRF1 stage1 rf1 vss rhigh w=0.5u l=1000u b=0 $ 5 x 3 MOhm, corner 16 to 39 kHz with the stage gain of 4
 XRF2 rf1 rf2 vss rhigh w=0.5u l=1000u b=0 $ split to spread its substrate capacitance
-XRF3 rf2 rf3 vss rhigh w=0.5u l=1000u b=0
-XRF4 rf3 rf4 vss rhigh w=0.5u l=1000u b=0
-XRF5 rf4 gate vss rhigh w=0.5u l=1000u b=0
+XRF3 rf2 rf3 vss rhigh w=0.5u l=1000u b=0 $ same unit as XRF1
+XRF4 rf3 rf4 vss rhigh w=0.5u l=1000u b=0 $ same unit as XRF1
+XRF5 rf4 gate vss rhigh w=0.5u l=1000u b=0 $ same unit as XRF1
 
 * Amplify in three equal stages
 * Each inverter has diode loads of a quarter of its strength, so its gain is 4

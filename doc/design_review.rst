@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who worked concrete cases through it
-by hand, and a second review of the plan added five more cases. Each finding below gives the
-failing case, its severity, what was done, and the bench or run in this project that covers it.
-Bench names are those of ``signoff/bpf.toml``; "pending" means the row is listed in
-``signoff/pending`` with its best figure.
+Before design, concrete cases were worked through the architecture by hand, and a second
+reading of the plan added five more. Each finding below gives the failing case, its severity,
+what was done, and the bench or run of this project that checks it. Bench names are those of
+``signoff/bpf.toml``, and "pending" means that the row is listed in ``signoff/pending`` with its
+best figure.
 
 Findings on the architecture
 ----------------------------
@@ -18,10 +18,11 @@ Findings on the architecture
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Checked by
    * - DR-1
-     - With the MRC signs of the first plan the gyrator is a negative inductor: a right-half-plane
-       root of about 3.5e6 1/s at 500 kHz, and the nodes run to a rail 2 us after release.
+     - With the MRC signs of the first plan the gyrator is a negative inductor, with a
+       right-half-plane root of about 3.5e6 1/s at 500 kHz, and the nodes run to a rail 2 us
+       after release.
      - blocks every row
      - MRC1 and MRC2 face opposite ways (``circuits/bpf.spice``, ``circuits/gyrator_core.spice``);
        each instance carries a comment with its transfer sign.
@@ -33,12 +34,14 @@ Findings on the architecture
      - OUT is node B copied by ``outamp``, a two-stage amplifier with an NMOS input pair.
      - ``function`` (transient gain at tt), ``ac500`` peak gain at every corner, ``loops``.
    * - DR-3
-     - A plain 50 uA follower on w1 cannot carry the MRC input current; HD2 of about -26 dBc.
+     - A plain 50 uA follower on w1 cannot carry the MRC input current, and its HD2 is about
+       -26 dBc.
      - blocks thd_500k
      - ``wbuf`` is a class-AB output pair inside a local loop whose reference is a PMOS follower
        at constant current, so w sits one Vsg below z with no body effect. The open-loop first
-       cut measured -22.7 dBc THD; the loop brought it to -28.8 dBc at tt. Still short of the row.
-     - ``cdba`` figures ``ripple_2f_mv`` and ``w_thd_dbc``; ``thd`` (pending).
+       cut measured -22.7 dBc THD, and the loop brought it to -28.8 dBc at tt, still short of the
+       row.
+     - The ``cdba`` figures ``ripple_2f_mv`` and ``w_thd_dbc``, and ``thd`` (pending).
    * - DR-4
      - With K of 66 uS/V the highest f0 is 890 to 950 kHz.
      - blocks f0_high
@@ -49,7 +52,8 @@ Findings on the architecture
      - blocks thd_500k and model_f0
      - Each CDBA input has its own regulation amplifier (PMOS pair to VW0) driving the class-AB
        pair through a translinear chain. rin fell from 1.67 kOhm to 12 Ohm at tt.
-     - ``cdba`` (``rin_ohm``, ``iz_thd_dbc``); the model is not built yet (pending).
+     - ``cdba`` (``rin_ohm``, ``iz_thd_dbc``), and ``model`` (``model_f0``), whose block sweeps
+       take g on the regulated inputs.
    * - DR-6
      - Phase lag of the double-mirror path lifts the peak gain.
      - blocks function_tt
@@ -59,26 +63,29 @@ Findings on the architecture
    * - DR-7
      - 170 uA per CDBA did not pay for the structure.
      - blocks idd_enabled
-     - Branch currents were set block by block; see the supply table of the datasheet.
+     - Branch currents were set block by block. The Datasheet gives the enabled current in its
+       Results section (row idd_enabled).
      - ``supply`` at tt.
    * - DR-8
      - MRC5 alone cannot limit the test-mode amplitude.
      - blocks test_code
      - A PMOS-pair limiter clips w1 - VW0 on both half-cycles before MRC5. A +-60 mV clip left the
-       loop gain below one (the oscillation decayed); the built limiter clips at +-120 mV and MRC5
-       is three repeated quads.
+       loop gain below one, and the oscillation decayed. The built limiter clips at +-120 mV, and
+       MRC5 is three repeated quads.
      - ``testmode`` at every corner and over mismatch.
    * - DR-9
      - Power-down left the reference, slicer and counter clock drawing current.
      - blocks idd_powerdown
-     - IBIAS is opened by a series switch; the bench reference is a PMOS mirror output from VDD,
-       which stops when the pin opens. The slicer is off unless EN and TEST are both high.
+     - IBIAS is opened by a series switch. The bench reference is a PMOS mirror output from VDD,
+       which stops when the pin opens. The slicer is off unless EN and TEST are both high. The
+       counter's current is dealt with under R2-2.
      - ``powerdown`` at 85 C and 3.6 V, counting VDD, VDDL and the reference.
    * - DR-10
      - ngspice bridges pass unknown states into the counter and count edges twice.
      - blocks test_code
      - Every bridge into ``fcount_a`` has in_low equal to in_high at VDDL/2.
-     - ``testmode``; the logic bench is not built yet (pending).
+     - ``testmode``, and ``logic_bench``, which drives the counter with unknown inputs and
+       counts unknown outputs.
    * - DR-11
      - A shared VW0 couples node A into MRC2.
      - risks q_500k
@@ -95,17 +102,18 @@ Findings on the architecture
    * - DR-13
      - The longest runs could exceed CI's time.
      - minor
-     - CLK is still outside the test-mode and power-down benches; the stability run at vb_max
-       reads a late window of a 200 us run. The test mode is the longest run.
+     - The test-mode bench runs the counter in a deck of its own after the VB search, and the
+       power-down bench runs CLK only over the last 11 periods of its run (R2-2). The stability
+       run at vb_max reads a late window of a 200 us run. The test mode is the longest run.
      - The duration of ``.ci/run``.
    * - DR-14
      - f0 is flat for VB below about 2.1 V, so linearity over the whole pin range cannot hold.
      - minor
      - The linearity figure is to be taken over the VB span that tunes 250 kHz to 1 MHz.
-     - The model (pending).
+     - ``model`` (``f0_linearity``), taken over that span.
 
-Cases from the second review
-----------------------------
+Cases from the second reading of the plan
+-----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -115,14 +123,16 @@ Cases from the second review
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Checked by
    * - R2-1
      - EN and TEST, 3.3 V logic, would drive thin-oxide counter inputs at up to 3.6 V.
      - damages silicon
-     - ``lvlshift`` down-shifts EN and TEST to VDDL with sg13_hv devices on the VDDL rail; the
-       counter sees only ``enl`` and ``testl``.
-     - ``testmode`` and ``powerdown`` run the shifters; a block check of the shifters at every
-       corner was run outside CI and is not a row.
+     - ``lvlshift`` down-shifts the enable and TEST to VDDL with sg13_hv devices on the VDDL rail,
+       and the counter sees only ``enl`` and ``testl``. The enable is now RDY, from the wake-up
+       timer (R2-2).
+     - ``testmode`` and ``powerdown`` run the shifters. A first block check of the shifters at
+       every corner was run outside CI. The ``lvlshift`` bench now checks their trip points at
+       every corner (R3-1).
    * - R2-2
      - The power-down row cannot see the counter's leakage or its running clock, since the
        counter runs in co-simulation with no supply current.
@@ -131,7 +141,7 @@ Cases from the second review
        and counts its VDDL current. On VDDL the counter alone drew 3.3 to 7.7 uA, so the
        counter now sits on its own rail (``counter_rail``), a thick-oxide header that EN
        switches off, and its enable follows the wake-up timer.
-     - ``powerdown`` at every corner, 0.021 to 0.023 uA in a ``signoff sim`` run at tt,
+     - ``powerdown`` at every corner, 0.021 to 0.023 uA in a ``signoff sim`` run at commit 3c86354 at tt,
        ss_cold and ff_hot.
    * - R2-3
      - Cycling EN with TEST high resumes an old count and reports a false code with VALID.
@@ -149,11 +159,11 @@ Cases from the second review
        MRC3 attached, idle and on top of 60 uA of signal current, and takes the worst overshoot.
      - ``loops`` at every corner.
    * - R2-5
-     - The source impedance at IN adds to R and has no limit; an open IN in test mode removes Cs
-       from the resonator.
+     - The source impedance at IN adds to R and has no limit, and an open IN in test mode removes
+       Cs from the resonator.
      - risks q_500k and test_code
-     - IN has a maximum source impedance of 100 Ohm (1.5% of R), and every bench drives IN through
-       100 Ohm. In test mode IN must be driven or AC-grounded; the test-mode bench holds it.
+     - IN has a maximum source impedance of 100 Ohm (1.4% of R), and every bench drives IN through
+       100 Ohm. In test mode IN must be driven or AC-grounded, and the test-mode bench holds it.
      - Every bench through ``benches/common/fixture.inc`` and ``gyrator/testmode.py``.
 
 Findings on the first transistor cut
@@ -171,23 +181,27 @@ bench is named, and say whether they come from the schematic or the extracted co
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Checked by
    * - DR-15
      - X followed VDD through VCM (1.0 V at ss_cold, 1.6 V at ff_hot), so the VB-gated MRC
-       devices left triode and the buffers clipped; transient gain -6.9 and -5.6 dB at 200 mVpp.
+       devices left triode and the buffers clipped. The transient gain at 200 mVpp was -6.9 and
+       -5.6 dB.
      - blocks function_corners and thd_500k
      - X is 0.35 VA from a matched rhigh divider on VA, switched off with EN, and VCM is X plus one
-       replica Vsg, so VW0 lands on X at every corner (1.050 to 1.051 V).
+       replica Vsg, so VW0 lands on X at every corner (1.050 to 1.051 V in the level table of
+       the Design notes).
      - ``function`` at every corner, which now holds the transient gain and prints
-       ``compression_db`` (0.67 to 0.97 dB); ``thd`` (pending); the level table in the design
-       notes; the crossing runs in ``doc/crossings.md``, where ``function`` is met at all four
-       crossings and ``thd`` is missed at all four.
+       ``compression_db`` (0.67 to 0.97 dB), ``thd`` (pending), the level table in the Design
+       notes, section "X followed VDD, so the filter compressed at 200 mVpp", and the Crossing
+       corners record (make crossings at commit 34dd282). In that record ``function_corners`` is
+       met and ``thd_500k`` is missed at all four crossings. ``function_tt``, which the
+       specification states at tt only, is missed at ff_cold.
    * - DR-16
-     - The w buffers' PMOS pull-down follower clipped w2 at 0.85 V at ss_cold; the NMOS pull-up
-       needed its gate near 2.9 V at 3.0 V and -20 C.
+     - The w buffers' PMOS pull-down follower clipped w2 at 0.85 V at ss_cold, and the NMOS
+       pull-up needed its gate near 2.9 V at 3.0 V and -20 C.
      - blocks function_corners and thd_500k
      - ``wbuf`` has a common-source class-AB output pair with a floating class-AB control inside
-       its local loop. w1 swings 0.51 to 1.56 V at ff_hot.
+       its local loop. w1 swings 0.51 to 1.56 V at ff_hot (level table of the Design notes).
      - ``cdba`` (``w1_zout_ohm`` 15 to 37 Ohm, ``ripple_2f_mv`` 0.5 to 0.7 mV), ``loops``
        (wbuf step), ``function`` and ``thd`` at every corner.
    * - DR-17
@@ -195,36 +209,36 @@ bench is named, and say whether they come from the schematic or the extracted co
      - blocks q_500k at ss_cold and ff_hot
      - Rz in series with C cancels part of the loop lag, and R was set so that Q is near 4.7 at
        tt. With the longer CDBA mirrors (DR-18) Rz is about 930 Ohm.
-     - ``ac500`` at every corner: Q 4.73, 3.81 and 6.10 (whole run at commit d49f2c2, extracted
-       core).
+     - ``ac500`` at every corner, with Q of 4.73, 3.81 and 6.10 (whole run at commit d49f2c2,
+       extracted core).
    * - DR-18
      - One-sided MRC drive puts Gs v into both CDBA inputs, so path mismatch enters Q about
        7 times through CDBA1.
      - blocks q_500k_mismatch
-     - Fixed by path match. ``make contributors`` ranked the three CDBAs' paths first (sigma Q
-       17.9%, 7.7% and 6.0% against 19.1% for all devices). The mirrors' Vt roll-off at
-       L = 0.5 um made the path mismatch 4% (sigma); NMOS mirrors at 40/2 um and PMOS at 20/1 um
-       bring it near 1% at no current, and Rz pays for their lag. Four attempts are in the design
-       notes.
-     - ``q_500k_mismatch``: 4.24 to 5.53 over 10 samples at tt (whole run at commit d49f2c2,
+     - Fixed by path match. ``make contributors`` (commit 33b001c) ranked the three CDBAs' paths
+       first (sigma Q 17.9%, 7.7% and 6.0% against 19.1% for all devices). The mirrors' Vt
+       roll-off at L = 0.5 um made the path mismatch 4% (sigma). NMOS mirrors at 40/2 um and
+       PMOS at 20/1 um bring it near 1% at no current, and Rz pays for their lag. Four attempts
+       are in the Design notes, section "Mismatch: contributors and the mirror cure".
+     - ``q_500k_mismatch``, 4.24 to 5.53 over 10 samples at tt (whole run at commit d49f2c2,
        extracted core).
    * - DR-19
      - CDBA3's path mismatch passes MRC4's 2f common current into OUT.
      - blocks thd_500k_mismatch
-     - Reduced by the same path match: the worst sample went from -25.5 to -28.0 dBc. The row is
-       still missed, because THD without mismatch is already -29 to -36 dBc (thd_500k).
-     - ``thd_500k_mismatch`` (pending): -33.3 to -28.0 dBc, same run.
+     - Reduced by the same path match, which took the worst sample from -25.5 to -28.0 dBc. The
+       row is still missed, because THD without mismatch is already -29 to -36 dBc (thd_500k).
+     - ``thd_500k_mismatch`` (pending), -33.3 to -28.0 dBc in the same run.
    * - DR-20
      - At vb_max a gyration conductance can pass through zero in a mismatch sample.
      - blocks f0_low_mismatch
      - Fixed. VB reaches the MRC gates through a 72/73 divider, so at vb_max they sit 90 mV below
        VA and g stays near 10 uS, and the path match of DR-18 keeps the w nodes near X.
        ``tuning`` prints ``w_offset_mv``, the worst DC offset of the w nodes from X at vb_max.
-     - ``f0_low_mismatch``: 171 to 214 kHz over 10 samples at tt, every sample resonant (same
-       run).
+     - ``f0_low_mismatch``, 171 to 214 kHz over 10 samples at tt with every sample resonant
+       (same run).
 
-Repairs from the second review of the plan
-------------------------------------------
+Repairs from the second reading of the plan
+-------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -234,14 +248,15 @@ Repairs from the second review of the plan
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Checked by
    * - R3-1
      - The EN and TEST down-shifters tripped at 0.55 to 0.68 V, below a valid 0.8 V low.
      - wrong mode
-     - The first inverter runs on VDD; trip points 1.31 to 1.62 V.
+     - The first inverter runs on VDD, which puts the trip points at 1.31 to 1.62 V.
      - ``lvlshift`` at every corner, rows ``lvlshift_trip_rise`` and ``lvlshift_trip_fall``.
    * - R3-2
      - The option ``rshunt=1e12`` on every simulation had not been measured on its own.
      - hides a fault
-     - Measured with and without it (``make rshunt``); see the design notes.
+     - Measured with and without it (``make rshunt``), as the Design notes describe in the
+       section "The rshunt option, measured on its own".
      - ``make rshunt``.

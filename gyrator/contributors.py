@@ -57,9 +57,14 @@ def device_model(line):
     return None
 
 
+def without_comment(line):
+    """A netlist line without its inline ` $ ` comment."""
+    return re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
+
+
 def instance_block(line):
     """The block a subcircuit instance line calls (last token before the parameters)."""
-    tokens = [token for token in line.split() if "=" not in token]
+    tokens = [token for token in without_comment(line).split() if "=" not in token]
     return tokens[-1]
 
 
@@ -77,6 +82,8 @@ def blocks_of(lines):
 
 
 def mismatch_off(line):
+    """Mismatch off for one device, placed ahead of any inline comment."""
+    line = without_comment(line)
     return line if "mm_ok=" in line else line + " mm_ok=0"
 
 

@@ -98,6 +98,7 @@ foreach path $netlists {
     close $file
     set cell ""
     foreach line [split $text \n] {
+        regsub {\s\$.*$} $line "" line
         lassign [split_words [regexp -all -inline {\w+=\{[^\}]*\}|\S+} $line]] names parameters
         switch -regexp -- [string tolower [lindex $names 0]] {
             {^\.subckt$} {

@@ -9,7 +9,8 @@ oscillator and counts its period against a 10 MHz clock.
 
 The technique follows A. U. Keskin and E. Hancioglu, "CDBA-Based Synthetic Floating Inductance
 Circuits with Electronic Tuning Properties", ETRI Journal, vol. 27, no. 2, 2005 (sections II and
-IV): three CDBAs and four MRCs give a floating inductor L = C/g^2 with a grounded capacitor.
+IV). In that technique three CDBAs and four MRCs give a floating inductor L = C/g^2 with a
+grounded capacitor.
 
 ```
  IN --[Cs 10p]-- A ========= floating inductor L = C/g^2 ========= B --[R 7.3k]-- VCM
@@ -24,8 +25,8 @@ IV): three CDBAs and four MRCs give a floating inductor L = C/g^2 with a grounde
 ```
 
 The input drives Cs, the gyrator joins nodes A and B, and R returns B to VCM. The voltage across
-R is the band-pass output, which `outamp` copies to OUT. With g1 = g2 = g, f0 = g/(2 pi C) and
-Q = 1/(2 pi f0 Cs R).
+R is the band-pass output, which `outamp` copies to OUT. With g1 = g2 = g,
+f0 = g/(2 pi sqrt(C Cs)), which is g/(2 pi C) with Cs and C both 10 pF, and Q = 1/(2 pi f0 Cs R).
 
 ## Blocks
 
@@ -52,7 +53,7 @@ Q = 1/(2 pi f0 Cs R).
 | VDD, VSS | 3.0 to 3.6 V | analog supply |
 | VDDL | 1.2 V | slicer output stage, down-shifters and counter rail switch |
 | VDDC | VDDL when EN is high | counter's switched rail, off in power-down |
-| IN | analog | input, AC-coupled by Cs; source impedance at most 100 Ohm; driven or AC-grounded in test mode |
+| IN | analog | input, AC-coupled by Cs, from a source impedance of at most 100 Ohm, and driven or AC-grounded in test mode |
 | OUT | analog | band-pass output at the VCM level |
 | VA, VB | analog | MRC gates: VA 3.0 V, VB 1.8 to 2.95 V tunes f0 |
 | IBIAS | analog | 10 uA reference current drawn from VDD |
@@ -63,18 +64,19 @@ Q = 1/(2 pi f0 Cs R).
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, is the user guide: operating conditions, how to set VB for a
-wanted f0, the test mode, power-down and wake-up, the plots and the known limits. The tables
-below are the same as its results. They are printed by `python3 -m gyrator.results` from the
-`.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME). Its specification
-check was OPEN, with 24 of 28 items passed and every failure on `signoff/pending`, but the run
-ended SIGNOFF FAIL: three of the four planted faults were caught, and the patch of the fourth,
+The Datasheet is the user guide. It gives the operating conditions, how to set VB for a wanted
+f0, the test mode, power-down and wake-up, the plots and the known limits. The tables below are
+the same as its results and were printed by `python3 -m gyrator.results` from the `.ci/run` of
+2026-12-24 on a clean clone of commit 4e66959 (empty HOME). The specification check of that run
+was OPEN, with 24 of 28 items passed and every failure then on `signoff/pending`. The run still
+ended SIGNOFF FAIL. Three of the four planted faults were caught, but the patch of the fourth,
 `cdba_output_mirror`, no longer applied to `circuits/cdba.spice` after the mirrors were widened.
-The patch was then made again for the current netlist; applied to a copy and run through
-`signoff sim signoff/bpf.toml model --corner tt`, it makes `model_f0` miss (6.7% against 3%).
-The whole CI run was not repeated after that fix. Every
-analog row simulates the extracted netlist of the drawn core, with the rest of the filter on
-its schematic and estimated wire loads outside the core. The logic rows come from the RTL in
+The patch was then made again for the current netlist. Applied to a copy and run through
+`signoff sim signoff/bpf.toml model --corner tt`, it makes `model_f0` miss (6.7% against the
+specification's 3%). The whole CI run was not repeated after that fix.
+
+Every analog row simulates the extracted netlist of the drawn core, with the rest of the filter
+on its schematic and estimated wire loads outside the core. The logic rows come from the RTL in
 Icarus and from the routed counter, and the model rows from the Python model.
 
 | row | specification | tt | ss_cold | ff_hot | status |
@@ -111,22 +113,28 @@ Icarus and from the routed counter, and the model rows from the Python model.
 | thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
 | test_code_mismatch | at most 5 % | 1.198 | 6.381 | missed, pending |
 
-The drawn core alone (`signoff run signoff/gyrator_core.toml`, same run) has zero DRC errors in
-the kit's deck, an LVS match, an area of 19,115 um2 and an input resistance of 15 to 26 Ohm.
-The design notes (`doc/design_notes.md`) hold every failure met, with its cause, fix and the
-attempts on the missed rows; `doc/design_review.rst` maps each review finding to the run that
-covers it.
+The idd_powerdown row of that run predates the counter's switched rail
+(`circuits/counter_rail.spice`) and the longer settling of the power-down bench. With both,
+`signoff sim signoff/bpf.toml powerdown --corner tt,ff_hot,ss_cold` at commit 3c86354 (not a CI run) gives 0.021 uA
+at tt, 0.022 uA at ss_cold and 0.023 uA at ff_hot, within the specification's 1 uA, and the row
+is no longer on `signoff/pending`.
+
+The drawn core alone (`signoff run signoff/gyrator_core.toml` in the same `.ci/run`) has zero
+DRC errors in the kit's deck, an LVS match, an area of 19,115 um2 and an input resistance of 15
+to 26 Ohm. The Design notes record the failures met while building the filter, with their
+causes, their fixes and the attempts on the missed rows. The Design review lists each finding
+with the bench or run that checks it.
 
 ## The counter's bench
 
 `logic_bench` runs `rtl/fcount_tb.sv` in Icarus against `rtl/fcount.sv` and a reference model,
-`rtl/fcount_model.sv`, written from the counter's description. You run it alone with
+`rtl/fcount_model.sv`, written from the counter's description. To run it alone, use
 
 ```
 signoff sim signoff/bpf.toml logic_bench --corner tt
 ```
 
-and it takes about 6 s. The bench compares CODE and VALID with the model between every pair of
+It takes about 6 s. The bench compares CODE and VALID with the model between every pair of
 clock edges, and checks each code of a clean oscillation against the number of clock edges
 between its recorded rises. Its cases are a reset with every input unknown, 250 kHz, 500 kHz,
 1 MHz and 200 random periods from 1 to 4 us (fixed seed, with and without 1% jitter), EN, TEST
@@ -175,9 +183,10 @@ bench. The other benches keep the co-simulated counter.
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45,
 Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (default
-`/opt/orfs/flow`, with its Yosys and OpenROAD) and the IHP SG13G2 kit under `PDK_ROOT`. Only `SIGNOFF PASS` on the last line of
-`signoff run signoff/bpf.toml` is signed off. While rows of `signoff/pending` remain, the run ends
-with `SIGNOFF OPEN`, and every row it lists is unmet or not built yet.
+`/opt/orfs/flow`, with its Yosys and OpenROAD) and the IHP SG13G2 kit under `PDK_ROOT`. Only
+`SIGNOFF PASS` on the last line of `signoff run signoff/bpf.toml` is signed off. While rows of
+`signoff/pending` remain, the run ends with `SIGNOFF OPEN`, and every row it lists is unmet or
+not built yet.
 
 On a fresh machine these two commands do the set-up and the work:
 
@@ -187,28 +196,29 @@ make check    # installs, builds, runs the Python tests and both whole signoff r
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). It runs `signoff/gyrator_core.toml`
-(the drawn core alone: DRC, LVS and its input resistance) and then `signoff/bpf.toml`. Python
-packages are numpy, scipy, pytest and klayout.
+(the drawn core alone, with DRC, LVS and its input resistance) and then `signoff/bpf.toml`. The
+Python packages it needs are numpy, scipy, pytest and klayout.
 
 Records that take too long for CI are make targets. `make crossings` runs the shortest bench of
-each block at the crossing corners and writes `doc/crossings.md`, and `make rshunt` compares
+each block at the crossing corners and writes the Crossing corners record (`doc/crossings.md`),
+and `make rshunt` compares
 `ac500` with and without the ngspice option `rshunt=1e12`. `make contributors` ranks the device
 groups by their share of the mismatch spread. `make model-record` compares the model with the
-whole filter at 8 points of the tuning curve at each corner (`doc/model.md`), and
+whole filter at 8 points of the tuning curve at each corner (see the Filter model), and
 `make thd-sweep` sweeps the 500 kHz tone from 50 to 400 mVpp. `make plots` draws the datasheet's
-curves from the last whole run and those records; it needs matplotlib, which CI does not
+curves from the last whole run and those records. It needs matplotlib, which CI does not
 install. `make gds` builds the core's GDS under `build/gds/`, and `make layout-png` redraws
 `doc/gyrator_core_layout.png`.
 
-## Layout of the repository
+## Repository layout
 
 | folder | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block |
+| `circuits/` | one SPICE subcircuit per block |
 | `layout/` | the Magic script of the drawn core, the layout rule script and the layout plot |
 | `rtl/` | the counter, its reference model and its bench |
 | `flow/` | the counter's OpenROAD flow settings, constraints and clock-gate mapping |
-| `benches/` | ngspice decks, one a bench; `benches/common/` holds the fixture and the VB search; `benches/crossings.toml` adds the crossing corners |
+| `benches/` | ngspice decks, one per bench, with the fixture and the VB search in `benches/common/` and the crossing corners in `benches/crossings.toml` |
 | `gyrator/` | measurement code used by the benches (`post.py`, `measure.py`, `testmode.py`, `logic_bench.py`, `logic_flow.py`, `routed_spice.py`), the records (`crossings.py`, `contributors.py`) and the result tables and plots (`results.py`, `plots.py`) |
 | `signoff/` | the configurations (the filter and the drawn core), the locked limits and the pending list |
 | `model/` | the filter model, its block decks and its bench (`bench.py`), and the tuning-curve record |

@@ -33,7 +33,7 @@ f0 = g / (2 pi sqrt(C Cs))        Q = sqrt(C / Cs) / (g R)
 ```
 
 so f0 is linear in g and Q falls as 1/f0. Each MRC is a quad of equal triode NMOS whose gates
-sit at VA and at VB scaled by 72/73; VB sets g. Rz in series with C gives a phase lead that
+sit at VA and at VB scaled by 72/73, and VB sets g. Rz in series with C gives a phase lead that
 cancels most of the CDBAs' loop lag, which would otherwise act as a negative loss. CDBA1 with
 MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
 
@@ -46,12 +46,12 @@ MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
 | VDD, VSS | 3.0 to 3.6 V | analog supply |
 | VDDL | 1.2 V | slicer output stage, down-shifters and counter rail switch |
 | VDDC | VDDL when EN is high | counter's switched rail, off in power-down |
-| IN | analog | input, AC-coupled by Cs; source impedance at most 100 Ohm; driven or AC-grounded in test mode |
-| OUT | analog | band-pass output at the VCM level (about 1.75 to 1.86 V); load up to 5 pF |
+| IN | analog | input, AC-coupled by Cs, from a source impedance of at most 100 Ohm, and driven or AC-grounded in test mode |
+| OUT | analog | band-pass output at the VCM level (about 1.75 to 1.86 V), for loads up to 5 pF |
 | VA | analog | MRC reference gate, 3.0 V |
-| VB | analog | tuning voltage, 1.8 to 2.95 V; draws about 15 uA while EN is high |
+| VB | analog | tuning voltage, 1.8 to 2.95 V, which draws about 15 uA while EN is high |
 | IBIAS | analog | 10 uA reference current drawn from VDD |
-| EN, TEST | 3.3 V logic | enable and production test mode; they switch between 1.3 and 1.6 V |
+| EN, TEST | 3.3 V logic | enable and production test mode, switching between 1.3 and 1.6 V |
 | OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted RDY and TEST, to the counter |
 | CLK, RST_N | VDDL logic | 10 MHz counter clock and active-low reset |
 | CODE[9:0], VALID | VDDL logic | CLK cycles in 8 oscillation periods, and code ready |
@@ -68,16 +68,17 @@ MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
 | IBIAS | 10 uA |
 | input | 200 mVpp at 500 kHz for the THD and gain rows |
 
-The slow corner (ss_cold) is slow transistors and worst-case passives at 3.0 V and -20 C, the
-fast corner (ff_hot) fast transistors and best-case passives at 3.6 V and 85 C.
+The slow corner (ss_cold) has slow transistors and worst-case passives at 3.0 V and -20 C. The
+fast corner (ff_hot) has fast transistors and best-case passives at 3.6 V and 85 C.
 
 ## Setting f0
 
 Hold VA at 3.0 V and set VB. A higher VB brings the MRC gates closer to VA, which lowers g and
 f0. The table gives VB for three frequencies, read from the model's 64-point tuning curve and
-checked against the whole filter in AC at eight of its points (`make model-record`, commit
-fbc5eb3, extracted core). Model and transistors agree within 0.15% in f0 and 1.2% in Q over the
-eight points at every corner.
+compared with the whole filter in AC at eight of its points (`make model-record`, commit
+fbc5eb3, extracted core). In that record the model and the transistors agree within 0.15% in f0
+and 1.2% in Q over the eight points at every corner. The plot below is drawn from the same
+record.
 
 | f0 | VB at tt | VB at ss_cold | VB at ff_hot | Q at tt |
 |---|---|---|---|---|
@@ -94,8 +95,9 @@ Near vb_max the MRC gates sit 90 mV below VA, where g is still about 10 uS.
 ## Normal operation
 
 Raise EN with VA, VB and IBIAS present. A wake-up timer holds nodes A, B and C at VCM for about
-2.5 us, and the output lies within 1 dB of its steady state 6 to 10 us after EN rises. The
-filter draws about 660 uA from VDD at tt and 3.3 V. OUT follows node B; its DC level is VCM.
+2.5 us, and the output lies within 1 dB of its steady state 6 to 10 us after EN rises (row
+wakeup of the Results). The filter draws about 660 uA from VDD at tt and 3.3 V (row
+idd_enabled). OUT follows node B, and its DC level is VCM.
 
 ![Response with VB set for 500 kHz](response_500k.png)
 
@@ -104,8 +106,8 @@ filter draws about 660 uA from VDD at tt and 3.3 V. OUT follows node B; its DC l
 THD grows with the input, because the MRC quads, driven from one side, produce a second harmonic
 that the quad's symmetry does not cancel. The table and the plot come from `make thd-sweep`
 (commit 200830f, extracted core, VB set for 500 kHz at each corner). At 200 mVpp THD misses the
-specification's -40 dBc at every corner; you reach -40 dBc with inputs up to about 80 mVpp at
-tt and 50 mVpp at ff_hot.
+specification's -40 dBc at every corner. In that sweep you reach -40 dBc with inputs up to about
+80 mVpp at tt and 50 mVpp at ff_hot.
 
 | input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -121,12 +123,12 @@ tt and 50 mVpp at ff_hot.
 With EN low every bias line of the analog blocks is off, VB's divider is open, the counter's
 rail VDDC is switched off from VDDL and the clock gate is closed. The whole IP then draws 0.021
 to 0.023 uA at 85 C and 3.6 V with CLK still running at 10 MHz, the counter simulated at
-transistor level from its routed netlist (`signoff sim` run of the powerdown bench at tt,
+transistor level from its routed netlist (`signoff sim` run of the powerdown bench at commit 3c86354, at tt,
 ss_cold and ff_hot). You can leave CLK running in power-down.
 
-When EN rises, the switch connects VDDC to VDDL, and the counter is held clear until
-the wake-up timer asserts RDY. Decouple VDDL as for any logic supply; the rail switch adds at
-most 65 Ohm in series, and its own 25 pF holds a clock edge's droop to 40 mV.
+When EN rises, the switch connects VDDC to VDDL, and the counter is held clear until the
+wake-up timer asserts RDY. Decouple VDDL as for any logic supply. The rail switch adds at most
+65 Ohm in series, and its own 25 pF holds a clock edge's droop to 40 mV.
 
 ## Test mode
 
@@ -140,8 +142,9 @@ f = 8 x 10 MHz / CODE        (CODE = 160 at 500 kHz)
 ```
 
 A stopped oscillator gives CODE = 1023. The oscillation runs about 3% below the AC-measured f0
-at tt, so CODE is about 3% high; over the corners the error is 2.4 to 3.0%, and over mismatch
-it reaches 6.4% in one of ten samples, beyond the specification's 5%.
+at tt, so CODE is about 3% high. In the run of the Results, the error is 2.4 to 3.0% over the
+corners (row test_code), and over mismatch it reaches 6.4% in one of ten samples (row
+test_code_mismatch), beyond the specification's 5%.
 
 ![Test-mode frequency against AC f0](test_code.png)
 
@@ -149,16 +152,19 @@ it reaches 6.4% in one of ten samples, beyond the specification's 5%.
 
 Every analog row simulates the extracted netlist of the drawn core with the rest of the filter
 on its schematic and with estimated wire loads outside the core. The logic rows come from the
-counter's RTL in Icarus, and the model rows from the Python model of `doc/model.md` against the
-whole filter. The tables below are printed by `python3 -m gyrator.results` from the run named
-above them. `make demo` runs the typical corner's benches side by side and prints the same
-table for tt alone.
+counter's RTL in Icarus, and the model rows from the Python model (see the Filter model)
+against the whole filter. The tables below were printed by `python3 -m gyrator.results` from the
+run named above them. `make demo` runs the typical corner's benches side by side and prints the
+same table for tt alone.
 
-The run is the `.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME): 24 of
-the specification's 28 items passed, and every failure is on the pending list. That run ended
-SIGNOFF FAIL only because one planted fault's patch no longer applied to the widened mirrors;
-the README gives the details. The drawn
-core alone passed its own run (zero DRC errors, an LVS match, area 19,115 um2).
+The run is the `.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME). In it 24
+of the specification's 28 items passed, and every failure was then on the pending list. That
+run ended SIGNOFF FAIL only because one planted fault's patch no longer applied to the widened
+mirrors, as the README explains in its Results section. The drawn core alone passed its own run
+(zero DRC errors, an LVS match, area 19,115 um2). The idd_powerdown row predates the counter's
+switched rail and the longer settling of the power-down bench. With both, the `signoff sim` run
+of the power-down bench under Power-down gives 0.021 to 0.023 uA, within the specification's
+1 uA, and the row is no longer on the pending list.
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -201,9 +207,15 @@ the worst of the three) and give the model curve's distance from a straight line
 
 ## Known limits
 
-- THD at 500 kHz with 200 mVpp (-29 to -36 dBc) misses -40 dBc at every corner. Its cause, the
-  MRC quad's second harmonic under one-sided drive, and three attempts are in the design notes.
-- The test-mode code error over mismatch reaches 6.4%, with 3% of it systematic.
-- The output noise, a stretch row, is 320 to 380 uVrms against 100 uVrms.
+- THD at 500 kHz with 200 mVpp (-29 to -36 dBc in the run of the Results) misses the
+  specification's -40 dBc at every corner, and so does its -25.6 to -36.9 dBc at the four
+  crossing corners (make crossings at commit 34dd282, Crossing corners record). Its cause, the
+  MRC quad's second harmonic under one-sided drive, and three attempts are described in the
+  Design notes, section "THD: the MRC quad's own second harmonic".
+- The test-mode code error over mismatch reaches 6.4% against the specification's 5% (row
+  test_code_mismatch), and 3% of it is systematic.
+- The output noise, a stretch row, is 320 to 380 uVrms against the specification's 100 uVrms
+  (row noise).
 - At the crossing corner of slow transistors at -20 C and 3.0 V with bcs passives, the test-mode
-  code error is 5.3% against 5% (make crossings at commit 34dd282, Crossing corners record).
+  code error is 5.3% against the specification's 5% (make crossings at commit 34dd282, Crossing
+  corners record).

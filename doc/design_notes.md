@@ -1,9 +1,10 @@
 # Design notes
 
-Each entry is a failure met while building the filter, with its cause and the fix. Figures are
-from `signoff sim signoff/bpf.toml BENCH --corner tt` on the schematic unless stated. Entries up
-to "Operating points that did not converge" belong to the first transistor cut. The later ones
-belong to the second cut, which closes the corners.
+The filter was built in two transistor cuts. The entries up to "Operating points that did not
+converge" belong to the first cut, and the later ones to the second cut, which closes the
+corners. Each entry gives a failure met while building the filter, its cause and the fix.
+Figures are from `signoff sim signoff/bpf.toml BENCH --corner tt` on the schematic unless
+stated.
 
 ## A 105 MHz limit cycle at node B
 
@@ -11,7 +12,7 @@ The whole filter ran at tens of seconds per microsecond in transient, and node B
 300 mVpp oscillation near 105 MHz that an AC sweep did not show. A 10 ns time step aliased it
 to about 42 MHz. Kicks with the CDBA bias lines made ideal, a series gate resistor in the w
 buffer and 1 pF on node B all left it running. The cause was the low-voltage cascode diodes of
-the CDBA mirrors: the mirror gate is tied to the cascode's drain, and 2 um long cascodes put a
+the CDBA mirrors. The mirror gate is tied to the cascode's drain, and 2 um long cascodes put a
 second pole inside that local loop. The cascodes were returned to L = 1 um, and a kick into
 node B and into a CDBA input now dies within 50 ns.
 
@@ -30,8 +31,8 @@ copies of the p path are 0.5% narrower. Across MOS corners the paths then agree 
 With translinear class-AB followers as the w buffers, the small-signal peak gain was +0.06 dB
 but the transient gain at 200 mVpp was -2.15 dB and the THD -22.7 dBc. The followers' gate-source
 voltage moved with the MRC load current (up to 170 uA peak on w1), giving 32 mV of 2f ripple on
-w. The w buffer is now a feedback buffer: an NMOS-pair error amplifier compares z with a PMOS
-follower copy of w at constant current and drives the class-AB pair. The 2f ripple fell to
+w. The w buffer is now a feedback buffer, in which an NMOS-pair error amplifier compares z with
+a PMOS follower copy of w at constant current and drives the class-AB pair. The 2f ripple fell to
 about 7 mV and the transient gain came within the function row.
 
 ## Unregulated CDBA inputs
@@ -39,14 +40,14 @@ about 7 mV and the transient gain came within the function row.
 The class-AB common-gate inputs had rin of 1.67 kOhm, above the specification's 1590 Ohm, and
 the X nodes moved 37 mV apart under the MRC currents, which breaks the quad's cancellation. Each
 input now has a PMOS-pair regulation amplifier to VW0 driving the pair through a translinear
-chain; rin is 12 Ohm. The CDBA's own transfer is now linear (even-order part 0.1 uA at +-60 uA
-in), so the remaining THD comes from the MRCs and the w buffers.
+chain, and rin fell to 12 Ohm. The CDBA's own transfer is now linear (even-order part 0.1 uA
+at +-60 uA in), so the remaining THD comes from the MRCs and the w buffers.
 
 ## Compensation of the regulation loops added lag
 
 A 75 fF capacitor on each regulation amplifier's output raised the peak gain to +1.04 dB through
-the extra phase lag. Kicks showed the loops stable without it, so it was removed; the peak gain
-returned to +0.6 dB.
+the extra phase lag. Kicks showed the loops stable without it, so it was removed, and the peak
+gain returned to +0.6 dB.
 
 ## The test-mode oscillation died away
 
@@ -58,14 +59,13 @@ with about an 8 us time constant and settles at 120 mVpp at OUT.
 ## The counter could not share a deck with a VB search
 
 Icarus runs once per ngspice process, so any deck with a second analysis voided the run with a
-co-simulator warning. The counter is therefore not part of the analog top: `bpf` exposes OSC,
-ENL and TESTL, and only the test-mode bench instantiates `fcount_a`. It is a short script that
-runs the VB search and the counter in two decks. The power-down bench instantiates the routed
-counter at transistor level instead (see below).
-signoff rewrites `$ROOT` only in decks and the files they include, so `fcount_a` is included and
-not listed as a cell.
+co-simulator warning. The counter is therefore not part of the analog top. `bpf` exposes OSC,
+ENL and TESTL, and only the test-mode bench instantiates `fcount_a`. That bench is a short script
+that runs the VB search and the counter in two decks. The power-down bench instantiates the routed
+counter at transistor level instead (see below). The signoff tool rewrites `$ROOT` only in
+decks and the files they include, so `fcount_a` is included and not listed as a cell.
 
-## f0_high at ff_hot, and the test mode at ss_cold (open)
+## f0_high at ff_hot, and the test mode at ss_cold
 
 At ff_hot the highest f0 is 798 kHz, because VCM is 0.606 of VDD and at 3.6 V the CDBA inputs
 sit near 1.58 V, which takes overdrive from the VA-gated MRC devices. Raising K by 29% (MRC
@@ -73,9 +73,14 @@ devices 4.5 um wide) gave 1040 kHz at ff_hot, but the peak gain at ss_cold rose 
 past the specification's 1 dB, so the change was not kept. A VCM that does not follow VDD is the
 next attempt.
 
-At ss_cold the test-mode oscillation decays after the kick; with K raised 29% it decays faster,
+At ss_cold the test-mode oscillation decays after the kick. With K raised 29% it decays faster,
 so the loop gain of MRC5 is not what is missing there. The limiter and the MRC5 gate switches at
 3.0 V and -20 C are the next place to look.
+
+Both were closed later. X held at 0.35 VA (section "X followed VDD") gave f0_high of
+2033 kHz at ff_hot, and the test-mode fixes (section "The test-mode oscillation decayed at tt and ss_cold") gave a
+code error of 2.384% at ss_cold, both in the `.ci/run` of 2026-12-24 on a clean clone of commit
+4e66959.
 
 ## The VB search and the planted fault
 
@@ -84,17 +89,17 @@ that crossing sat near 1.6 MHz for every VB, far from the resonance at 561 kHz, 
 ran off and the operating point later failed. The search now bisects on the centre of the -3 dB
 band. With the planted negative-inductor fault there is no band at all, and the search stopped
 with an error, which signoff counts as a crash and not as a catch. A sweep with no band now
-counts as f0 below 500 kHz during the search only; the fault is caught again by function_tt at
--107.5 dB (`signoff run --only faults` of 2026-12-23).
+counts as f0 below 500 kHz during the search only, and the fault is caught again by function_tt
+at -107.5 dB (`signoff run --only faults` of 2026-12-23).
 
 ## Operating points that did not converge
 
-At ss_cold, and in one mismatch sample, the operating point failed once VB stepped near 1.95 V:
-gmin and source stepping both failed, and the transient fallback stopped with "timestep too
+At ss_cold, and in one mismatch sample, the operating point failed once VB stepped near 1.95 V.
+Gmin and source stepping both failed, and the transient fallback stopped with "timestep too
 small". The disabled slicer and the counter-facing nodes have no DC path in that state. Every
 simulation now runs with the ngspice option `rshunt=1e12`, a 1 TOhm shunt from each node to
-ground, which carries picoamperes; the runs converged after that. Its effect on the figures was
-not measured on its own, because the VB search changed in the same step.
+ground, which carries picoamperes, and the runs converged after that. Its effect on the figures
+was not measured on its own, because the VB search changed in the same step.
 
 ## X followed VDD, so the filter compressed at 200 mVpp
 
@@ -136,9 +141,9 @@ MRC loads at tt and ss_cold, and with 10 um ones its lag raised the loop's negat
 
 With its real MRC loads and a 0.45 V peak at 500 kHz, the w1 buffer's HD2 is -56 to -61 dBc and
 its THD -54 dBc at the three corners (scratch bench `wb`). The `cdba` bench prints w1's output
-impedance at 1 MHz as `w1_zout_ohm`: 37 Ohm at tt, 15 Ohm at ss_cold and 37 Ohm at ff_hot, above
-the plan's 20 Ohm, but the 2f ripple it leaves is 0.5 to 0.7 mV, about -57 dBc of vC. The
-buffers are no longer the main source of distortion.
+impedance at 1 MHz as `w1_zout_ohm`, which is 37 Ohm at tt, 15 Ohm at ss_cold and 37 Ohm at
+ff_hot. That is above the plan's 20 Ohm, but the 2f ripple it leaves is 0.5 to 0.7 mV, about
+-57 dBc of vC. The buffers are no longer the main source of distortion.
 
 ## Q and the active loss over corners
 
@@ -157,7 +162,7 @@ the VB search then found no -3 dB band, so it was not kept.
 `function` now prints `compression_db`, the AC gain at 500 kHz at its own VB less the transient
 gain with 200 mVpp. It is 0.82 dB at tt (2026-12-24, schematic), and the transient gains are
 -0.12, -0.20 and 0.00 dB at tt, ss_cold and ff_hot. Node A's amplitude in the tone run is 3 to 8%
-below what the AC Q predicts. The likely cause is the CDBA inputs: each MRC drives its CDBA from
+below what the AC Q predicts. The likely cause is the CDBA inputs. Each MRC drives its CDBA from
 one side, so both inputs carry a common current Gs v (about 7 g v), and the class-AB input pairs
 share it between their NMOS and PMOS halves differently at large amplitude, which changes the
 path gains. It is not analysed further.
@@ -165,8 +170,8 @@ path gains. It is not analysed further.
 ## THD: the MRC quad's own second harmonic (open)
 
 THD at OUT is -32.2 dBc at tt, -39.5 dBc at ss_cold and -29.1 dBc at ff_hot in the tone run
-above, and HD2 is the largest term at tt and ff_hot. The 2f content starts at node C: its HD2 is
--38 dBc at tt against -57 dBc on the w1 buffer alone, and OUT copies it through w1 and MRC4.
+above, and HD2 is the largest term at tt and ff_hot. The 2f content starts at node C, whose HD2
+is -38 dBc at tt against -57 dBc on the w1 buffer alone, and OUT copies it through w1 and MRC4.
 
 An MRC alone between ideal virtual grounds at X, driven from one side with a 0.6 V peak at
 500 kHz (scratch bench `mrcd`), has an HD2 of -31 to -35 dBc at tt and ff_hot. Raising VB from
@@ -174,15 +179,15 @@ An MRC alone between ideal virtual grounds at X, driven from one side with a 0.6
 triode are not the cause. The quad cancels even-order terms only while the common mode of its
 inputs stays still, and with one input on VW0 the body effect of the two gate voltages differs.
 Driven differentially with the same 0.6 V on each side, the HD2 of the same quad falls below
--180 dBc, while its HD3 (-30 to -41 dBc) is unchanged; with 0.3 V on each side HD3 falls to -44 to
--52 dBc.
+-180 dBc, while its HD3 (-30 to -41 dBc) is unchanged. With 0.3 V on each side HD3 falls to -44
+to -52 dBc.
 
 Three attempts are recorded for thd_500k:
 
-1. Feedback w buffers (first cut): -29.2, -15.2 and -17.6 dBc.
-2. X held against VA and common-source w buffers (this cut): -32.2, -39.5 and -29.1 dBc.
-3. MRCs driven from w and an inverted copy of w about X (next entry): not kept, so no THD figure
-   of the whole filter was taken with it.
+1. Feedback w buffers (first cut) gave -29.2, -15.2 and -17.6 dBc.
+2. X held against VA and common-source w buffers (this cut) gave -32.2, -39.5 and -29.1 dBc.
+3. MRCs driven from w and an inverted copy of w about X (next entry) were not kept, so no THD
+   figure of the whole filter was taken with them.
 
 The row stays pending with its figures.
 
@@ -212,11 +217,12 @@ a lead that does not load w, and a fresh stability check of every loop.
 ## Mismatch: contributors and the mirror cure
 
 In the whole run of 2026-12-24 with the extracted core (commit 730453b), Q over 10 samples at tt
-ran from 3.24 to 7.23, three samples outside 3.5 to 6.5. `make contributors` then ranked the
-device groups by simulation: each group alone keeps the kit's mismatch (every other device has
-mm_ok=0), at a fixed VB of 2.790 V on the schematic, over seeds 1 to 10 in AC and 1 to 6 in a
-200 mVpp tone (commit 33b001c; the wbuf and bias rows rerun after a fix to the script, which had
-put the mismatch into a repeated definition that ngspice ignores).
+ran from 3.24 to 7.23, with three samples outside the specification's 3.5 to 6.5.
+`make contributors` then ranked the device groups by simulation. In each run one group alone
+keeps the kit's mismatch (every other device has mm_ok=0), at a fixed VB of 2.790 V on the
+schematic, over seeds 1 to 10 in AC and 1 to 6 in a 200 mVpp tone (commit 33b001c). The wbuf
+and bias rows were rerun after a fix to the script, which had put the mismatch into a repeated
+definition that ngspice ignores.
 
 | device group | sigma Q | sigma peak gain | THD worst |
 |---|---|---|---|
@@ -229,48 +235,50 @@ put the mismatch into a repeated definition that ngspice ignores).
 | bias, VCM and VB divider | 0.5% | 0.03 dB | -31.9 dBc |
 | every wbuf | 0.3% | 0.02 dB | -32.0 dBc |
 
-The three largest contributors are the three CDBAs' p-to-n paths, as DR-18 and DR-19 say: CDBA1
-for Q and peak gain, CDBA3 and CDBA2 next. With no mismatch THD is -32.2 dBc at this VB, so the
-mismatch adds up to 7 dB of HD2 through CDBA1 and CDBA3.
+The three largest contributors are the three CDBAs' p-to-n paths, as findings DR-18 and DR-19 of
+the Design review say. CDBA1 leads for Q and peak gain, and CDBA3 and CDBA2 follow. With no
+mismatch THD is -32.2 dBc at this VB, so the mismatch adds up to 7 dB of HD2 through CDBA1 and
+CDBA3.
 
 A CDBA alone with a common AC current into both inputs (a 40-instance Monte Carlo deck) puts
-4.0% (sigma) of it into z. Most of that is not area but the Vt roll-off of the 0.5 um mirrors: a
+4.0% (sigma) of it into z. Most of that is not area but the Vt roll-off of the 0.5 um mirrors. A
 20/0.5 um NMOS mirror at 20 uA mismatches by 6.7% and a PMOS one by 2.4%, while at L = 2 um the
 same widths give 1.3% and 0.5%, nearly independent of width. Lengthening the mirrors was chosen
 over differential drive because it costs no current and no new loop. Its cost is lag and
 headroom, found in these attempts (cdba bench at tt, ss_cold and ff_hot on the schematic):
 
-1. Every mirror 20/2 um: path mismatch 0.93%, Q over 9 samples 4.29 to 5.89, but 0.6 degrees more
-   lag in the CDBA (Q 5.30 and 7.04 at tt and ff_hot, peak gain +1.64 dB), and one sample's
-   operating point failed.
-2. PMOS mirrors narrowed to 6 and 10 um for less lag, with the PMOS cascode bias lowered: at
-   ss_cold the PMOS diodes need up to 2 V at the peak of the common current, the input regulation
-   loses hold of its node, and iz_thd_dbc falls to -3 to -5 dBc. Widening the NMOS mirrors to
-   40 um did not help.
-3. NMOS mirrors 20/2 um, PMOS 20/1 um, cascode bias unchanged: path mismatch 1.1%, 0.3 degrees
-   more lag than the 0.5 um mirrors, iz_thd_dbc -42, -37 and -38 dBc. Rz was raised from 700 Ohm
-   to 1.15 kOhm (rppd 2 um x 8.8 um) to pay for the lag. Q was 4.68 at tt on the schematic and
-   3.80 to 5.22 over 9 of 10 samples, but with the extracted core at ss_cold every operating
-   point needed ngspice's transient fallback and one failed. There the NMOS diodes sat at
-   0.84 V, 0.22 V below the PMOS input devices' sources at X.
-4. NMOS mirrors widened to 40/2 um (diodes at 0.78 V at ss_cold), PMOS 20/1 um, Rz 1.15 kOhm:
-   iz_thd_dbc -40, -43 and -37 dBc, and 0.5 degrees more lag than the 0.5 um mirrors. With the
-   extracted core, ac500 gave Q of 4.58, 3.69 and 5.89 at tt, ss_cold and ff_hot and 4.11 to
-   5.33 over the 10 samples at tt, with no failed operating point (ss_cold still needs the
-   transient fallback at 13 of 15 VB steps). Rz was then set back to about 930 Ohm
-   (rppd 2 um x 7 um) to centre Q between ss_cold and ff_hot. This is kept.
+1. With every mirror 20/2 um, the path mismatch was 0.93% and Q over 9 samples 4.29 to 5.89, but
+   the CDBA had 0.6 degrees more lag (Q 5.30 and 7.04 at tt and ff_hot, peak gain +1.64 dB), and
+   one sample's operating point failed.
+2. With the PMOS mirrors narrowed to 6 and 10 um for less lag and the PMOS cascode bias lowered,
+   the PMOS diodes at ss_cold need up to 2 V at the peak of the common current. The input
+   regulation then loses hold of its node, and iz_thd_dbc falls to -3 to -5 dBc. Widening the
+   NMOS mirrors to 40 um did not help.
+3. With NMOS mirrors 20/2 um, PMOS 20/1 um and the cascode bias unchanged, the path mismatch was
+   1.1%, the lag 0.3 degrees more than with the 0.5 um mirrors, and iz_thd_dbc -42, -37 and
+   -38 dBc. Rz was raised from 700 Ohm to 1.15 kOhm (rppd 2 um x 8.8 um) to pay for the lag. Q
+   was 4.68 at tt on the schematic and 3.80 to 5.22 over 9 of 10 samples, but with the extracted
+   core at ss_cold every operating point needed ngspice's transient fallback and one failed.
+   There the NMOS diodes sat at 0.84 V, 0.22 V below the PMOS input devices' sources at X.
+4. With the NMOS mirrors widened to 40/2 um (diodes at 0.78 V at ss_cold), PMOS 20/1 um and Rz
+   1.15 kOhm, iz_thd_dbc was -40, -43 and -37 dBc, with 0.5 degrees more lag than the 0.5 um
+   mirrors. With the extracted core, ac500 gave Q of 4.58, 3.69 and 5.89 at tt, ss_cold and
+   ff_hot and 4.11 to 5.33 over the 10 samples at tt, with no failed operating point (ss_cold
+   still needs the transient fallback at 13 of 15 VB steps). Rz was then set back to about
+   930 Ohm (rppd 2 um x 7 um) to centre Q between ss_cold and ff_hot. This is kept.
 
 The whole `signoff run signoff/bpf.toml` at commit d49f2c2 (2026-12-24, extracted core) then
 gave Q of 4.73, 3.81 and 6.10 at tt, ss_cold and ff_hot, and 4.24 to 5.53 over the 10 samples.
 f0 at vb_max ran from 171 to 214 kHz, with every sample resonant. THD over the samples ran from
 -33.3 to -28.0 dBc (-35.4 to -25.5 before), and the test-mode code error from 1.19% to 6.39%,
-with 2.98% at tt and no mismatch. The enabled current is 660 uA at tt, and the power-down
-current at ff_hot, 85 C and 3.6 V rose from 0.015 to 0.16 uA with the larger mirrors.
+with 2.98% at tt and no mismatch. The enabled current was 660 uA at tt. The power-down current
+at ff_hot, 85 C and 3.6 V, which did not yet count the counter's own current, rose from 0.015
+to 0.16 uA with the larger mirrors.
 
 The loops bench gave a worst overshoot of 16.8% (cdba_peak at ss_cold) with attempt 3, against
 13.6% before.
 
-With attempt 3, sample 9 failed its operating point at one VB of the search: Newton, gmin
+With attempt 3, sample 9 failed its operating point at one VB of the search. Newton, gmin
 stepping and source stepping failed, and ngspice's transient operating point blew up to NaN.
 The DC solution there is ordinary (w nodes 50 mV from VW0), and a DC sweep of VB through it
 converges at every step. Tighter iteration limits, gmin, KLU, nodesets and other transient
@@ -304,7 +312,9 @@ with EN, 1 pF on its tap), so at vb_max = 2.95 V the gates sit 90 mV below VA an
 10 uS. The divider draws about 15 uA from the VB pin while enabled. `signoff sim signoff/bpf.toml
 tuning --corner tt --samples 10` then gave f0_low of 193 kHz at tt and 118 to 235 kHz in 9 of
 10 samples. Sample 3 still had no band (its w nodes ran to a rail, `w_offset_mv` = 2000), so
-f0_low_mismatch stays open until the path mismatch itself is reduced.
+f0_low_mismatch stayed open until the path mismatch itself was reduced. With the lengthened
+mirrors (section "Mismatch: contributors and the mirror cure") every sample is resonant, 170.8 to 214 kHz in the `.ci/run` of
+2026-12-24 on a clean clone of commit 4e66959.
 
 ## The rshunt option, measured on its own
 
@@ -313,7 +323,7 @@ operating points that did not converge. `make rshunt` runs `ac500` at tt, ss_col
 the project's configuration and with a copy that drops the option (2026-12-24, commit 0f34f2f,
 extracted core). The figures agree within 0.05% (Q 4.7261 against 4.7240 at tt, 3.8242 and 6.0340
 at ss_cold and ff_hot in both), and VB for 500 kHz agrees to the last printed digit. The option
-changes run time only: without it ac500 took 379 s instead of 97 s at tt and 287 s instead of
+changes run time only. Without it ac500 took 379 s instead of 97 s at tt and 287 s instead of
 124 s at ss_cold, because more operating points needed stepping. It stays.
 
 ## Operating points at ss_cold
@@ -334,10 +344,10 @@ without the option, and wake-up 6 us in both.
 The power-down bench runs the routed counter at transistor level (`build/logic/fcount.spice`,
 written by `make logic-spice` from the flow's final netlist), so its VDDL current is part of
 ipd_ua. With EN low and CLK at 10 MHz, at 85 C and 3.6 V, ipd_ua was 4.46 uA at tt, 3.30 uA at
-ss_cold and 7.65 uA at ff_hot with the counter on VDDL, against 1 uA in the specification.
+ss_cold and 7.65 uA at ff_hot with the counter on VDDL, against the specification's 1 uA.
 The counter's leakage at the operating point, with CLK low, was 0.26 uA at tt and 1.75 uA at
-ff_hot, so at ff_hot the leakage alone was past the row. The rest was the clock, which still
-runs into the EN and TEST synchronisers and the clock gate while EN is low.
+ff_hot, so at ff_hot the leakage alone was past the row. The rest was the clock, which ran into
+the EN and TEST synchronisers and the clock gate while EN was low.
 
 The fix is a switched rail for the counter (`counter_rail`). A thick-oxide PMOS header of
 400 um by 0.45 um connects VDDL to the counter's rail VDDC while EN is high. Its gate is driven
@@ -345,7 +355,8 @@ from an inverter on VDD, so in power-down the gate sits 2.3 V above its source. 
 header of the same drive was rejected, because at ff and 85 C it leaks 4.3 nA per um against
 13.9 pA per um for the thick-oxide device with its gate at its source. The counter's enable
 now follows the bias block's wake-up timer (RDY) instead of EN, so the flip-flops are held
-clear until their rail has settled. Standalone runs of the switch gave these figures:
+clear until their rail has settled. Standalone ngspice decks of the switch, run on 2026-12-24
+with `counter_rail` as in commit 3c86354, gave the figures below.
 
 | figure | ss, -20 C, 1.08 V | tt, 27 C, 1.2 V | ff, 85 C, 1.32 V |
 |---|---|---|---|
@@ -361,7 +372,8 @@ TEST high, OSC at 500 kHz), and the droop from that current applied to the switc
 because ngspice stopped with "timestep too small" on the rail node at the first clock edges
 with every option tried (gear integration, itl4, reltol 1e-3, no cshunt, raised gmin). With
 the rail off the counter converges. The decoupling is a thin-oxide NMOS gate, which leaks
-8.2 uA at ff and 85 C when the rail is on, so it costs nothing in power-down.
+8.2 uA at ff and 85 C when the rail is on. It sits behind the switch, so it costs nothing in
+power-down.
 
 The power-down bench now settles for 140 us before it averages. The operating point that
 ngspice finds in power-down leaves the filter's high-impedance nodes (node C and the CDBA
@@ -369,14 +381,15 @@ mirror gates) away from their leakage balance, and the current they draw from VD
 25 uA at the first step to 0.73 uA at 10 us and 0.03 uA at 100 us (tt, 85 C, 3.6 V). The
 earlier figures at 10 us held part of this decay. With the switched rail and the longer
 settling, ipd_ua is 0.021 uA at tt, 0.022 uA at ss_cold and 0.023 uA at ff_hot
-(`signoff sim signoff/bpf.toml powerdown --corner tt,ff_hot,ss_cold`, not a CI run).
+(`signoff sim signoff/bpf.toml powerdown --corner tt,ff_hot,ss_cold` on 2026-12-24 at commit
+3c86354, not a CI run).
 
 ## A planted fault that no longer applied
 
 The `cdba_output_mirror` fault was written against the 20 um NMOS mirrors. When they were widened
 to 40 um, its patch no longer applied, and the `.ci/run` of commit 4e66959 ended SIGNOFF FAIL on
 the faults check although every failed specification row was pending. The patch now enters the
-n path's output mirror at 32 um instead of 40 um, the same 4:5 slip; applied to a copy with the
+n path's output mirror at 32 um instead of 40 um, the same 4:5 slip. Applied to a copy with the
 core's GDS rebuilt, `signoff sim signoff/bpf.toml model --corner tt` gave f0_error_pct = 6.7%
-against 3%. A change to a block's netlist must be followed by a run of every fault that patches
-that block.
+against the specification's 3%. A change to a block's netlist must be followed by a run of every
+fault that patches that block.

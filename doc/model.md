@@ -4,7 +4,7 @@ The model in `model/` predicts f0, Q and peak gain of the filter over 64 VB poin
 figures of its blocks, taken at the same corner as the rest of the sign-off run. It also predicts
 the output noise over the half-power band and the harmonic distortion of a tone. It is checked
 against the whole filter's AC response by the `model` bench, which feeds the rows `model_f0` and
-`f0_linearity`. Its noise and THD figures are printed for you to read and feed no row.
+`f0_linearity`. Its noise and THD figures are printed for you to read, and they feed no row.
 
 ## Block sweeps
 
@@ -83,9 +83,10 @@ the whole filter's figures stop doing so.
 ## Running it
 
 `signoff sim signoff/bpf.toml model --corner tt` runs the bench at one corner in under three
-minutes, of which the DC sweeps take about 20 s. It prints the figures above for the VB point nearest 500 kHz, and for the curve points
-nearest 250 kHz, 500 kHz and 1 MHz it prints the model's and the whole filter's f0, Q and peak
-gain. `f0_error_pct` is the worst f0 difference of the three, in % of the transistor f0.
+minutes, of which the DC sweeps take about 20 s. It prints the figures above for the VB point
+nearest 500 kHz. For the curve points nearest 250 kHz, 500 kHz and 1 MHz it prints the model's
+and the whole filter's f0, Q and peak gain. `f0_error_pct` is the worst f0 difference of the
+three, in % of the transistor f0.
 `f0_linearity_pct` is the largest distance of the model's f0 from its least-squares line in VB,
 over the points that tune 250 kHz to 1 MHz, in % of f0 at that point. The run folder holds the
 64-point curve as `model_tuning.csv` and the model's THD against amplitude as `model_thd.csv`.
@@ -105,7 +106,8 @@ so set `RECORDS_JOBS` to the number of ngspice runs your machine can spare.
 The blocks are characterised with nodes A, B and C at VCM. A DC current left on a z node moves
 the filter's own nodes off VCM, where the MRCs no longer have the g that was measured, so the
 model is valid only while those offsets stay small. The planted fault `cdba_output_mirror`
-(a 4:5 output mirror in every CDBA) shows this: at tt it leaves node A 0.49 V off VCM at the
-250 kHz setting and the model's f0 8.4% from the transistors'. The noise and THD figures rest on
+(the n-path output mirror of each CDBA entered 32 um wide instead of 40 um, so it copies 4:5)
+shows this. Applied to a copy and run through `signoff sim signoff/bpf.toml model --corner tt`,
+it puts the model's f0 6.7% from the transistors'. The noise and THD figures rest on
 the same held operating point, and the DC sweeps reach only 0.2 V from VCM, while node A swings
 about Q times the input at f0.
