@@ -22,7 +22,7 @@ SIZE = (5.2, 3.4)
 
 # Default sources of the plots, by option
 SOURCES = {"run": "build/signoff/bpf", "thd": "build/records/thd_sweep",
-           "tuning": "build/records/model/model_tuning.csv"}
+           "tuning": "build/records/model/model_tuning.csv", "model_thd": "build/records/model/model_thd.csv"}
 
 
 def figure():
@@ -123,7 +123,12 @@ def test_code(run, out):
 
 # THD against amplitude
 
-def thd_sweep(folder, out):
+def thd_sweep(folder, out, model_path):
+    if not model_path.exists():
+        raise MeasureError(f"{model_path} is missing")
+    model_rows = list(csv.DictReader(open(model_path)))
+    if not model_rows:
+        raise MeasureError(f"{model_path} holds no rows")
     fig, axis = figure()
     for corner in CORNERS:
         points = []
@@ -134,7 +139,13 @@ def thd_sweep(folder, out):
                 points.append((2e3 * float(amplitude.group(1)), values["thd_dbc"]))
         if points:
             points.sort()
-            axis.plot(*zip(*points), color=COLOURS[corner], marker="o", label=corner)
+            axis.plot(*zip(*points), color=COLOURS[corner], marker="o", label=f"{corner}, transistors")
+
+        # Add the model's HD2 and HD3 estimate
+        model = sorted((float(row["input_mvpp"]), float(row["model_thd_dbc"])) for row in model_rows
+                       if row["corner"] == corner)
+        if model:
+            axis.plot(*zip(*model), color=COLOURS[corner], linestyle="--", label=f"{corner}, model (HD2, HD3)")
     axis.axhline(-40, color="grey", linestyle=":")
     axis.set_xlabel("input at 500 kHz (mVpp)")
     axis.set_ylabel("THD at OUT (dBc)")
@@ -174,7 +185,8 @@ def main(argv=None):
 
     failed = []
     jobs = [("response", response, args.run), ("wakeup", wakeup, args.run), ("test_code", test_code, args.run),
-            ("thd_amplitude", thd_sweep, args.thd), ("tuning", tuning, args.tuning)]
+            ("thd_amplitude", lambda folder, out: thd_sweep(folder, out, args.model_thd), args.thd),
+            ("tuning", tuning, args.tuning)]
     for name, draw, source in jobs:
         try:
             if not source.exists():

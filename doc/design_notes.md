@@ -3,8 +3,9 @@
 The filter was built in two transistor cuts. The entries up to "Operating points that did not
 converge" belong to the first cut, and the later ones to the second cut, which closes the
 corners. Each entry gives a failure met while building the filter, its cause and the fix.
-Figures are from `signoff sim signoff/bpf.toml BENCH --corner tt` on the schematic unless
-stated.
+Unless an entry names its run, its figures are from `signoff sim signoff/bpf.toml BENCH
+--corner tt` on the schematic, or from a scratch deck it names, run on the working tree of the
+commit that added the entry to these notes.
 
 ## A 105 MHz limit cycle at node B
 
