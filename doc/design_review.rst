@@ -219,7 +219,9 @@ bench is named, and say whether they come from the schematic or the extracted co
        first (sigma Q 17.9%, 7.7% and 6.0% against 19.1% for all devices). The mirrors' Vt
        roll-off at L = 0.5 um made the path mismatch 4% (sigma). NMOS mirrors at 40/2 um and
        PMOS at 20/1 um bring it near 1% at no current, and Rz pays for their lag. Four attempts
-       are in the Design notes, section "Mismatch: contributors and the mirror cure".
+       are in the Design notes, section "Mismatch: contributors and the mirror cure". Run again
+       at commit c8a62c6, ``make contributors`` gives sigma Q of 8.4% for all devices, 6.0% for
+       the CDBA1 paths and 2.4% for the CDBA3 paths (the Mismatch contributors record).
      - ``q_500k_mismatch``, 4.24 to 5.53 over 10 samples at tt (whole run at commit d49f2c2,
        extracted core).
    * - DR-19

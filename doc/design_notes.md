@@ -276,6 +276,16 @@ with 2.98% at tt and no mismatch. The enabled current was 660 uA at tt. The powe
 at ff_hot, 85 C and 3.6 V, which did not yet count the counter's own current, rose from 0.015
 to 0.16 uA with the larger mirrors.
 
+`make contributors` was run again on the current cut (commit c8a62c6, schematic, tt, VB fixed at
+2.791 V), and its table is the Mismatch contributors record. With every device mismatched, sigma
+Q fell from 19.1% to 8.4% and sigma peak gain from 1.96 to 0.66 dB. The three largest
+contributors to the spread of Q are now the CDBA1 paths (6.0%), the CDBA3 paths (2.4%) and MRC1
+with MRC3 (2.2%), with the CDBA2 paths and MRC2 with MRC4 close behind (2.1% each). For the peak
+gain they are the CDBA1 paths (0.66 dB), MRC1 with MRC3 (0.23 dB) and the CDBA2 paths (0.12 dB).
+For THD the worst of 6 samples is -28.0 dBc with the CDBA1 paths, -29.3 dBc with the CDBA2 paths
+and -30.0 dBc with the CDBA3 paths, against -30.8 dBc with no mismatch at this VB. The CDBA paths
+still lead, but the MRCs' own mismatch now counts about as much as CDBA2 and CDBA3.
+
 The loops bench gave a worst overshoot of 16.8% (cdba_peak at ss_cold) with attempt 3, against
 13.6% before.
 
