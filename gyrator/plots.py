@@ -21,8 +21,8 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 SIZE = (5.2, 3.4)
 
 # Default sources of the plots, by option
-SOURCES = {"run": "build/signoff/bpf", "thd": "build/records/thd_sweep",
-           "tuning": "build/records/model/model_tuning.csv", "model_thd": "build/records/model/model_thd.csv"}
+SOURCES = {"run": "build/signoff/bpf", "thd": "build/records/model/model_thd.csv",
+           "tuning": "build/records/model/model_tuning.csv"}
 
 
 def figure():
@@ -123,33 +123,23 @@ def test_code(run, out):
 
 # THD against amplitude
 
-def thd_sweep(folder, out, model_path):
-    if not model_path.exists():
-        raise MeasureError(f"{model_path} is missing")
-    model_rows = list(csv.DictReader(open(model_path)))
-    if not model_rows:
-        raise MeasureError(f"{model_path} holds no rows")
+def thd_sweep(path, out):
+    rows = list(csv.DictReader(open(path)))
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
     fig, axis = figure()
     for corner in CORNERS:
-        points = []
-        for run in sorted(folder.glob(f"spec/thd/{corner}_vin_pk_*")):
-            values = figures_of(run)
-            amplitude = re.search(r"_vin_pk_([\d.e-]+)$", run.name)
-            if "thd_dbc" in values and amplitude:
-                points.append((2e3 * float(amplitude.group(1)), values["thd_dbc"]))
-        if points:
-            points.sort()
-            axis.plot(*zip(*points), color=COLOURS[corner], marker="o", label=f"{corner}, transistors")
-
-        # Add the model's HD2 and HD3 estimate
-        model = sorted((float(row["input_mvpp"]), float(row["model_thd_dbc"])) for row in model_rows
-                       if row["corner"] == corner)
+        here = sorted((float(row["input_mvpp"]), row) for row in rows if row["corner"] == corner)
+        spice = [(mvpp, float(row["transistor_thd_dbc"])) for mvpp, row in here if row.get("transistor_thd_dbc")]
+        model = [(mvpp, float(row["model_thd_dbc"])) for mvpp, row in here]
+        if spice:
+            axis.plot(*zip(*spice), color=COLOURS[corner], marker="o", label=f"{corner}, transistors")
         if model:
             axis.plot(*zip(*model), color=COLOURS[corner], linestyle="--", label=f"{corner}, model (HD2, HD3)")
     axis.axhline(-40, color="grey", linestyle=":")
     axis.set_xlabel("input at 500 kHz (mVpp)")
     axis.set_ylabel("THD at OUT (dBc)")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     save(fig, out / "thd_amplitude.png")
 
 
@@ -185,8 +175,7 @@ def main(argv=None):
 
     failed = []
     jobs = [("response", response, args.run), ("wakeup", wakeup, args.run), ("test_code", test_code, args.run),
-            ("thd_amplitude", lambda folder, out: thd_sweep(folder, out, args.model_thd), args.thd),
-            ("tuning", tuning, args.tuning)]
+            ("thd_amplitude", thd_sweep, args.thd), ("tuning", tuning, args.tuning)]
     for name, draw, source in jobs:
         try:
             if not source.exists():

@@ -2,6 +2,10 @@
 * unlike the zero-phase frequency, no far-off phase crossing can mislead
 * a sweep with no -3 dB band counts as f0 below 500 kHz; these const-plot values stand in
 * only while a band edge is missing, and no figure is taken from them
+* Take the transient operating point in 10 ns steps, not the default 100 ns. At ss_cold Newton,
+* gmin and source stepping miss most VB steps, and the default fallback failed with "timestep too
+* small" at one step in a few benches.
+optran 1 1 1 10n 10u 0
 let f_edge_lo = 1
 let f_edge_hi = 1
 let vb_lo = 2.0

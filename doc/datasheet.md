@@ -75,9 +75,9 @@ fast corner (ff_hot) has fast transistors and best-case passives at 3.6 V and 85
 
 Hold VA at 3.0 V and set VB. A higher VB brings the MRC gates closer to VA, which lowers g and
 f0. The table gives VB for three frequencies, read from the model's 64-point tuning curve and
-compared with the whole filter in AC at eight of its points (`make model-record`, commit
-fbc5eb3, extracted core). In that record the model and the transistors agree within 0.15% in f0
-and 1.2% in Q over the eight points at every corner. The plot below is drawn from the same
+compared with the whole filter in AC at eight of its points (`make model-record` at commit
+fa5ecd7, extracted core). In that record the model and the transistors agree within 0.08% in f0
+and 1.3% in Q over the eight points at every corner. The plot below is drawn from the same
 record.
 
 | f0 | VB at tt | VB at ss_cold | VB at ff_hot | Q at tt |
@@ -104,10 +104,13 @@ idd_enabled). OUT follows node B, and its DC level is VCM.
 ![Wake-up envelope at 500 kHz](wakeup.png)
 
 THD grows with the input, because the MRC quads, driven from one side, produce a second harmonic
-that the quad's symmetry does not cancel. The table and the plot come from `make thd-sweep`
-(commit 200830f, extracted core, VB set for 500 kHz at each corner). At 200 mVpp THD misses the
-specification's -40 dBc at every corner. In that sweep you reach -40 dBc with inputs up to about
-80 mVpp at tt and 50 mVpp at ff_hot.
+that the quad's symmetry does not cancel. The table comes from `make thd-sweep` (commit 200830f,
+extracted core, VB set for 500 kHz at each corner). At 200 mVpp THD misses the specification's
+-40 dBc at every corner. In that sweep you reach -40 dBc with inputs up to about 80 mVpp at tt
+and 50 mVpp at ff_hot. The plot comes from `make model-record` at commit fa5ecd7, whose tones at
+the model's 500 kHz VB gave the same transistor figures within 0.1 dB. Its dashed lines are the
+model's estimate from HD2 and HD3 alone, which lies within 1.4 dB of the transistors at tt and
+ff_hot up to 200 mVpp, and 3 to 4.6 dB below them at ss_cold.
 
 | input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -199,6 +202,12 @@ of the power-down bench under Power-down gives 0.021 to 0.023 uA, within the spe
 | q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
 | thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
 | test_code_mismatch | at most 5 % | 1.198 | 6.381 | missed, pending |
+
+The model also predicts the output noise over the half-power band and the THD of a tone, from
+the same block sweeps. Over the eight record points at each corner (`make model-record` at
+commit fa5ecd7) its noise lies 1.2% to 2.2% above the whole filter's, and its THD at 200 mVpp
+within 2.4 dB of it at tt, 0.9 to 5.2 dB above it at ff_hot and 2.2 to 6.4 dB below it at
+ss_cold. Neither figure feeds a row.
 
 The model rows compare the model's f0 with the whole filter's at three VB settings (`model_f0`,
 the worst of the three) and give the model curve's distance from a straight line in VB

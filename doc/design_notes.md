@@ -350,6 +350,17 @@ powerdown, extracted core) then finished every run, though ac500, noise and wake
 the fallback at 13 or 14 of their search's steps. Q at ss_cold came out 3.8126 against 3.8107
 without the option, and wake-up 6 us in both.
 
+The `.ci/run` of commit 4b4cc22 on a clean clone (2026-12-24) failed the same way again. At
+ss_cold the transient fallback stopped with "timestep too small" at one VB step of the search in
+ac500, wakeup, function, thd, noise and testmode, and the planted fault mrc2_orientation gave an
+error instead of a miss at tt. The failing ac500 deck, run again by hand, also failed at one of
+its 15 steps with the counter's rail switch taken out, so the switch is not the cause. The
+search now sets ngspice's transient operating point to 10 ns steps over 10 us (`optran 1 1 1
+10n 10u 0` in `benches/common/vbsearch.inc`), against the default of 100 ns. The same deck then
+finished every step, with vb500_v of 2.80692 V as before. A fallback that skips Newton and the
+stepping (`optran 0 0 0 10n 10u 0`) also finished, and one with a 5 us supply ramp gave a dead
+filter (peak gain 1e-6), so it was not used.
+
 ## The counter's power-down current
 
 The power-down bench runs the routed counter at transistor level (`build/logic/fcount.spice`,

@@ -98,8 +98,11 @@ and the DC sweeps at all 64 VB points, so the curve carries the model's noise an
 200 mVpp tone in transient at each of them, and the four tones of the amplitude sweep at the
 model's 500 kHz VB. The record writes `build/records/model/model_tuning.csv`,
 `build/records/model/model_thd.csv` and the run times in `build/records/model/runs.csv`. The noise
-and DC sweeps at every VB point and the twelve tones make each corner's run take some 45 minutes,
-so set `RECORDS_JOBS` to the number of ngspice runs your machine can spare.
+and DC sweeps at every VB point and the twelve tones made each corner's run take 50 to 52
+minutes in the record at commit fa5ecd7 (three corners side by side, beside a CI run), so set
+`RECORDS_JOBS` to the number of ngspice runs your machine can spare. In that record the model
+came within 0.08% of the transistors in f0, 1.3% in Q and 2.2% in noise at every point, and
+its THD within 2.4 dB at tt, 5.5 dB at ff_hot and 6.4 dB at ss_cold.
 
 ## Limits
 
