@@ -66,14 +66,8 @@ f0 = g/(2 pi sqrt(C Cs)), which is g/(2 pi C) with Cs and C both 10 pF, and Q = 
 
 The Datasheet is the user guide. It gives the operating conditions, how to set VB for a wanted
 f0, the test mode, power-down and wake-up, the plots and the known limits. The tables below are
-the same as its results and were printed by `python3 -m gyrator.results` from the `.ci/run` of
-2026-12-24 on a clean clone of commit 4e66959 (empty HOME). The specification check of that run
-was OPEN, with 24 of 28 items passed and every failure then on `signoff/pending`. The run still
-ended SIGNOFF FAIL. Three of the four planted faults were caught, but the patch of the fourth,
-`cdba_output_mirror`, no longer applied to `circuits/cdba.spice` after the mirrors were widened.
-The patch was then made again for the current netlist. Applied to a copy and run through
-`signoff sim signoff/bpf.toml model --corner tt`, it makes `model_f0` miss (6.7% against the
-specification's 3%). The whole CI run was not repeated after that fix.
+the same as its results and were printed by `python3 -m gyrator.results` from the `.ci/run` of 2026-12-24 on a clean clone of commit df6324c (empty HOME, 45 minutes on 8 cores). The run ended SIGNOFF OPEN, with 25 of the specification's 28 items passed, every failure
+on `signoff/pending`, and all four planted faults caught.
 
 Every analog row simulates the extracted netlist of the drawn core, with the rest of the filter
 on its schematic and estimated wire loads outside the core. The logic rows come from the RTL in
@@ -81,20 +75,20 @@ Icarus and from the routed counter, and the model rows from the Python model.
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_low | at most 250 kHz | 191.6 | 209.9 | 173.1 | met |
+| f0_low | at most 250 kHz | 191.6 | 209.8 | 173.1 | met |
 | f0_high | at least 1000 kHz | 2064 | 2011 | 2033 | met |
-| q_500k | 3.5 to 6.5 | 4.733 | 3.813 | 6.105 | met |
+| q_500k | 3.5 to 6.5 | 4.733 | 3.812 | 6.105 | met |
 | thd_500k | at most -40 dBc | -31.84 | -36.32 | -29.01 | missed, pending |
 | wakeup | at most 25 us | 8 | 6 | 10 | met |
-| idd_enabled | at most 700 uA | 659.7 | - | - | met |
-| idd_powerdown | at most 1 uA | 4.797 | 3.607 | 8.146 | missed, pending |
-| test_code | at most 5 % | 2.989 | 2.384 | 2.977 | met |
+| idd_enabled | at most 700 uA | 660.6 | - | - | met |
+| idd_powerdown | at most 1 uA | 0.02101 | 0.02237 | 0.02306 | met |
+| test_code | at most 5 % | 2.989 | 2.385 | 2.977 | met |
 | function_tt | -1.5 to 0.5 dB | -0.161 | - | - | met |
 | function_corners | -2 to 1 dB | -0.161 | -0.3016 | 0.03755 | met |
-| stability | at most 2 mV | 6.52e-04 | 1.49e-05 | 0.01158 | met |
+| stability | at most 2 mV | 6.52e-04 | 1.48e-05 | 0.01158 | met |
 | loops | at most 20 % | 11.59 | 13.12 | 13.69 | met |
 | cdba_rin | at most 1590 Ohm | 17.9 | 25.57 | 14.65 | met |
-| model_f0 | at most 3 % | 0.05509 | 0.04234 | 0.0767 | met |
+| model_f0 | at most 3 % | 0.05509 | 0.04233 | 0.0767 | met |
 | f0_linearity | at most 5 % | 2.018 | 1.017 | 2.218 | met (stretch) |
 | noise | at most 100 uV | 351.3 | 316.6 | 382.8 | missed (stretch) |
 | logic_bench | at most 0 | 0 | - | - | met |
@@ -111,13 +105,7 @@ Icarus and from the routed counter, and the model rows from the Python model.
 | f0_low_mismatch | at most 250 kHz | 170.8 | 214 | met |
 | q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
 | thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
-| test_code_mismatch | at most 5 % | 1.198 | 6.381 | missed, pending |
-
-The idd_powerdown row of that run predates the counter's switched rail
-(`circuits/counter_rail.spice`) and the longer settling of the power-down bench. With both,
-`signoff sim signoff/bpf.toml powerdown --corner tt,ff_hot,ss_cold` at commit 3c86354 (not a CI run) gives 0.021 uA
-at tt, 0.022 uA at ss_cold and 0.023 uA at ff_hot, within the specification's 1 uA, and the row
-is no longer on `signoff/pending`.
+| test_code_mismatch | at most 5 % | 1.198 | 6.926 | missed, pending |
 
 The drawn core alone (`signoff run signoff/gyrator_core.toml` in the same `.ci/run`) has zero
 DRC errors in the kit's deck, an LVS match, an area of 19,115 um2 and an input resistance of 15
@@ -149,7 +137,7 @@ That command gave 0 failures and 0 unknown outputs over 228,980 compared cycles 
 each within 0.96 clock cycles of 8 periods. The planted fault `count_restart_zero` restarts the
 count at zero after each group, so every code but the first is one cycle short. Applied to a
 copy and run through the same bench, it gave 83,649 failures, and the faults check of the
-`.ci/run` of commit 4e66959 caught it.
+`.ci/run` of commit df6324c caught it.
 
 ## Counter layout
 

@@ -103,6 +103,9 @@ idd_enabled). OUT follows node B, and its DC level is VCM.
 
 ![Wake-up envelope at 500 kHz](wakeup.png)
 
+The response, wake-up and test-mode plots are drawn by `make plots` from the `.ci/run` of
+commit df6324c named under Results.
+
 THD grows with the input, because the MRC quads, driven from one side, produce a second harmonic
 that the quad's symmetry does not cancel. The table comes from `make thd-sweep` (commit 200830f,
 extracted core, VB set for 500 kHz at each corner). At 200 mVpp THD misses the specification's
@@ -146,7 +149,7 @@ f = 8 x 10 MHz / CODE        (CODE = 160 at 500 kHz)
 
 A stopped oscillator gives CODE = 1023. The oscillation runs about 3% below the AC-measured f0
 at tt, so CODE is about 3% high. In the run of the Results, the error is 2.4 to 3.0% over the
-corners (row test_code), and over mismatch it reaches 6.4% in one of ten samples (row
+corners (row test_code), and over mismatch it reaches 6.9% in one of ten samples (row
 test_code_mismatch), beyond the specification's 5%.
 
 ![Test-mode frequency against AC f0](test_code.png)
@@ -160,31 +163,26 @@ against the whole filter. The tables below were printed by `python3 -m gyrator.r
 run named above them. `make demo` runs the typical corner's benches side by side and prints the
 same table for tt alone.
 
-The run is the `.ci/run` of 2026-12-24 on a clean clone of commit 4e66959 (empty HOME). In it 24
-of the specification's 28 items passed, and every failure was then on the pending list. That
-run ended SIGNOFF FAIL only because one planted fault's patch no longer applied to the widened
-mirrors, as the README explains in its Results section. The drawn core alone passed its own run
-(zero DRC errors, an LVS match, area 19,115 um2). The idd_powerdown row predates the counter's
-switched rail and the longer settling of the power-down bench. With both, the `signoff sim` run
-of the power-down bench under Power-down gives 0.021 to 0.023 uA, within the specification's
-1 uA, and the row is no longer on the pending list.
+The run is the `.ci/run` of 2026-12-24 on a clean clone of commit df6324c (empty HOME, 45 minutes on 8 cores). In it 25 of the specification's 28 items passed, every failure was
+on the pending list, and all four planted faults were caught. The drawn core alone passed its
+own run (zero DRC errors, an LVS match, area 19,115 um2).
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_low | at most 250 kHz | 191.6 | 209.9 | 173.1 | met |
+| f0_low | at most 250 kHz | 191.6 | 209.8 | 173.1 | met |
 | f0_high | at least 1000 kHz | 2064 | 2011 | 2033 | met |
-| q_500k | 3.5 to 6.5 | 4.733 | 3.813 | 6.105 | met |
+| q_500k | 3.5 to 6.5 | 4.733 | 3.812 | 6.105 | met |
 | thd_500k | at most -40 dBc | -31.84 | -36.32 | -29.01 | missed, pending |
 | wakeup | at most 25 us | 8 | 6 | 10 | met |
-| idd_enabled | at most 700 uA | 659.7 | - | - | met |
-| idd_powerdown | at most 1 uA | 4.797 | 3.607 | 8.146 | missed, pending |
-| test_code | at most 5 % | 2.989 | 2.384 | 2.977 | met |
+| idd_enabled | at most 700 uA | 660.6 | - | - | met |
+| idd_powerdown | at most 1 uA | 0.02101 | 0.02237 | 0.02306 | met |
+| test_code | at most 5 % | 2.989 | 2.385 | 2.977 | met |
 | function_tt | -1.5 to 0.5 dB | -0.161 | - | - | met |
 | function_corners | -2 to 1 dB | -0.161 | -0.3016 | 0.03755 | met |
-| stability | at most 2 mV | 6.52e-04 | 1.49e-05 | 0.01158 | met |
+| stability | at most 2 mV | 6.52e-04 | 1.48e-05 | 0.01158 | met |
 | loops | at most 20 % | 11.59 | 13.12 | 13.69 | met |
 | cdba_rin | at most 1590 Ohm | 17.9 | 25.57 | 14.65 | met |
-| model_f0 | at most 3 % | 0.05509 | 0.04234 | 0.0767 | met |
+| model_f0 | at most 3 % | 0.05509 | 0.04233 | 0.0767 | met |
 | f0_linearity | at most 5 % | 2.018 | 1.017 | 2.218 | met (stretch) |
 | noise | at most 100 uV | 351.3 | 316.6 | 382.8 | missed (stretch) |
 | logic_bench | at most 0 | 0 | - | - | met |
@@ -201,7 +199,7 @@ of the power-down bench under Power-down gives 0.021 to 0.023 uA, within the spe
 | f0_low_mismatch | at most 250 kHz | 170.8 | 214 | met |
 | q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
 | thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
-| test_code_mismatch | at most 5 % | 1.198 | 6.381 | missed, pending |
+| test_code_mismatch | at most 5 % | 1.198 | 6.926 | missed, pending |
 
 The model also predicts the output noise over the half-power band and the THD of a tone, from
 the same block sweeps. Over the eight record points at each corner (`make model-record` at
@@ -221,7 +219,7 @@ the worst of the three) and give the model curve's distance from a straight line
   crossing corners (make crossings at commit 34dd282, Crossing corners record). Its cause, the
   MRC quad's second harmonic under one-sided drive, and three attempts are described in the
   Design notes, section "THD: the MRC quad's own second harmonic".
-- The test-mode code error over mismatch reaches 6.4% against the specification's 5% (row
+- The test-mode code error over mismatch reaches 6.9% against the specification's 5% (row
   test_code_mismatch), and 3% of it is systematic.
 - The output noise, a stretch row, is 320 to 380 uVrms against the specification's 100 uVrms
   (row noise).
