@@ -45,21 +45,21 @@ ENDS = re.compile(r"^\.ends\b", re.I)
 
 # Netlist editing
 
+def without_comment(line):
+    """A netlist line without its inline ` $ ` comment."""
+    return re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
+
+
 def device_model(line):
     """The kit model of a device line, or None."""
     if not line[:1] in "Xx":
         return None
-    for token in line.split()[1:]:
+    for token in without_comment(line).split()[1:]:
         if "=" in token:
             break
         if token in KIT_DEVICES:
             return token
     return None
-
-
-def without_comment(line):
-    """A netlist line without its inline ` $ ` comment."""
-    return re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
 
 
 def instance_block(line):

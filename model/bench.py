@@ -94,7 +94,7 @@ def simulate_blocks(folder, header, netlist, vb_values, record=False):
 
 def model_vb(f_target, vb_values, f0_values):
     """VB at which the model's f0 meets the target, linear between curve points."""
-    nearest_point(f_target, f0_values)
+    check_on_curve(f_target, f0_values)
     return float(np.interp(f_target, f0_values[::-1], vb_values[::-1]))
 
 
@@ -130,14 +130,20 @@ def tuning_curve(points, passives):
     return responses
 
 
-def nearest_point(f_target, f0_values):
-    """Index of the curve point whose f0 lies nearest the target, which must lie on the curve."""
+def check_on_curve(f_target, f0_values):
+    """Fail unless f0 falls steadily with VB and passes through the target."""
     f0_values = np.asarray(f0_values)
     if np.any(np.diff(f0_values) >= 0):
         raise MeasureError("the model's f0 does not fall steadily as VB rises")
     if not f0_values[-1] <= f_target <= f0_values[0]:
         raise MeasureError(f"the model's f0 runs from {f0_values[0]:.4g} to {f0_values[-1]:.4g} Hz, "
                            f"so no VB gives {f_target:.4g} Hz")
+
+
+def nearest_point(f_target, f0_values):
+    """Index of the curve point whose f0 lies nearest the target, which must lie on the curve."""
+    check_on_curve(f_target, f0_values)
+    f0_values = np.asarray(f0_values)
     return int(np.argmin(np.abs(np.log(f0_values / f_target))))
 
 

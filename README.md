@@ -133,10 +133,11 @@ TEST or RST_N stops the count, and those cycles are not judged. The bench prints
 logic_bench) and `unknown_outputs` (row logic_reset), an X or Z on CODE or VALID after the first
 reset. Progress and the first 20 failures are in `command.log` of the run folder.
 
-That command gave 0 failures and 0 unknown outputs over 228,980 compared cycles and 609 codes,
+That command, run on 2026-12-24 at commit c88e0f2, gave 0 failures and 0 unknown outputs over
+228,980 compared cycles and 609 codes,
 each within 0.96 clock cycles of 8 periods. The planted fault `count_restart_zero` restarts the
 count at zero after each group, so every code but the first is one cycle short. Applied to a
-copy and run through the same bench, it gave 83,649 failures, and the faults check of the
+copy and run through the same bench at the same commit, it gave 83,649 failures, and the faults check of the
 `.ci/run` of commit df6324c caught it.
 
 ## Counter layout
@@ -156,7 +157,8 @@ The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cor
 derate, early and late, set in the SDC. OSC, EN, TEST and RST_N are asynchronous, so the SDC
 bounds them at one clock period with no hold check instead of giving them input delays. CODE and
 VALID have an output delay of 20 ns. The final stage writes the worst slack of each corner
-(`6_corners.rpt`) and the constraints as the timer holds them (`6_timing.sdc`).
+(`6_corners.rpt`) and the constraints as the timer holds them (`6_timing.sdc`). The slacks below
+are read from that report in the `.ci/run` of commit df6324c.
 
 | figure | slow | fast |
 |---|---|---|

@@ -134,7 +134,8 @@ ss_cold and ff_hot). You can leave CLK running in power-down.
 
 When EN rises, the switch connects VDDC to VDDL, and the counter is held clear until the
 wake-up timer asserts RDY. Decouple VDDL as for any logic supply. The rail switch adds at most
-65 Ohm in series, and its own 25 pF holds a clock edge's droop to 40 mV.
+65 Ohm in series, and its own 25 pF holds a clock edge's droop to 40 mV (standalone decks of
+the switch at commit 3c86354, in the Design notes, section "The counter's power-down current").
 
 ## Test mode
 
