@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata tone500_ac.txt v(out) v(in)
 * settle 15 periods past the ring-up, then keep 10 periods for the spectrum
-tran 10n 50u 0 10n
+tran 20n 50u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata tone500.txt v(out) v(in)

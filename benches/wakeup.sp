@@ -11,7 +11,7 @@ Vtest test 0 0
 .control
 .include common/vbsearch.inc
 alter ven2 dc = 0
-tran 10n 60u 0 10n
+tran 20n 60u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(out) v(en)

@@ -415,3 +415,21 @@ n path's output mirror at 32 um instead of 40 um, the same 4:5 slip. Applied to 
 core's GDS rebuilt, `signoff sim signoff/bpf.toml model --corner tt` gave f0_error_pct = 6.7%
 against the specification's 3%. A change to a block's netlist must be followed by a run of every
 fault that patches that block.
+
+## CI run time
+
+The whole `.ci/run` took 33 to 45 minutes on 8 cores, over the 30 minutes it aims at. Most of
+that time is operating points. Every AC sweep of the VB search starts a fresh operating point of
+the whole filter, which needs gmin stepping at tt (about 10 to 20 s) and the transient fallback
+at ss_cold, and the search made 15 of them in each run of ac500, thd, function, wakeup, noise and
+testmode. The search now interpolates each trial between the ends of its bracket (regula falsi
+with the Illinois variant) instead of halving it, since f0 is close to linear in VB, and stops
+once f0 is within 10 Hz of 500 kHz. It takes 7 sweeps at tt, two of them for the ends of the
+bracket, and a sweep with no band still gives a bisection step. The tone and wake-up transients
+now step at most 20 ns instead of 10 ns. A standalone tone run at tt gave a THD of 2.5558%
+against 2.5594% and took 81 s instead of 132 s.
+
+`signoff sim signoff/bpf.toml ac500 --corner tt` with the new search gave vb500_v = 2.7829 V,
+Q of 4.7328 and Q over the 10 samples of 4.2401 to 5.5379, against 4.733 and 4.24 to 5.538 in
+the `.ci/run` of commit df6324c. `thd`, `function` and `wakeup` at tt (no samples) gave
+-31.841 dBc, -0.164 dB and 8 us, against -31.84 dBc, -0.161 dB and 8 us there.
