@@ -433,3 +433,38 @@ against 2.5594% and took 81 s instead of 132 s.
 Q of 4.7328 and Q over the 10 samples of 4.2401 to 5.5379, against 4.733 and 4.24 to 5.538 in
 the `.ci/run` of commit df6324c. `thd`, `function` and `wakeup` at tt (no samples) gave
 -31.841 dBc, -0.164 dB and 8 us, against -31.84 dBc, -0.161 dB and 8 us there.
+
+## Why the test-mode code reads 2.4 to 3% low
+
+The test-mode oscillation was taken apart on the schematic core with scratch decks (not kept in
+the project). They hold a copy of `bpf` with the test path brought out, and use ideal sources
+only as probes: TEST, the MRC5 gate levels, a gain in front of the limiter, and an ideal
+negative conductance on node C with a tanh limit. The copy oscillates at 488.44 kHz at tt, and the
+product bench's own OUT crossings give 488.52 kHz. An AC run finds the linear oscillation point
+where the resonator's impedance seen from IN plus the injected part sums to zero, and a transient
+gives the frequency from OUT's zero crossings. On the schematic the `testmode` bench itself gives
+code errors of 2.39%, 1.18% and 2.98% at tt, ss_cold and ff_hot, against 2.99%, 2.38% and 2.98%
+with the extracted core. The shares below are in percent of the AC f0, negative when the code
+reads low.
+
+| part | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| AC peak against the series resonance, where an ideal negative resistance would oscillate | -0.29 | -0.29 | -0.27 |
+| MRC5 and limiter capacitance (TEST high, MRC5 gates off) | 0.00 | 0.00 | 0.00 |
+| MRC5 switched on with no signal: its load on the CDBA1 inputs and its DC current | -0.60 | -0.96 | -0.44 |
+| rotation of an in-phase node-C conductance by the gyrator | +0.53 | +0.66 | +0.42 |
+| lag of the limiter and MRC5 (the injected current lags vC by 4.7 degrees at tt) | -0.35 | -0.44 | -0.27 |
+| compression of the gyrator at the oscillation's amplitude | -1.57 | -0.29 | -2.39 |
+| counting against the zero crossings | -0.13 | +0.13 | -0.03 |
+| code error, sum | -2.39 | -1.18 | -2.98 |
+
+Node C swings 800 mVpp at tt, 317 mVpp at ss_cold and 1232 mVpp at ff_hot in the oscillation. The
+compression share grows steeply with that swing. With the ideal limited conductance at tt the
+shift was +0.21% at 27 mVpp on node C, -0.68% at 580 mVpp and -1.33% at 782 mVpp. Doubling the
+limiter's tail to 40 uA took node C to 1.59 Vpp and the shift to -11.5%, and two MRC5 quads
+instead of three gave 699 mVpp and -1.66%. The amplitude is set by a soft limiter whose
+small-signal loop gain r is only 1.12 at ss_cold, 1.41 at tt and 1.89 at ff_hot, so it also
+moves with mismatch, which probably explains most of the 1.2 to 6.9% spread over the samples
+(not run). The cure is a smaller oscillation. A limiter pair in weak inversion clips at a few
+thermal voltages instead of at its overdrive, so node C settles near a third of today's swing
+at the same r, and a smaller MRC5 lowers its load on the CDBA1 inputs in proportion.
