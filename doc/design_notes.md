@@ -465,6 +465,7 @@ limiter's tail to 40 uA took node C to 1.59 Vpp and the shift to -11.5%, and two
 instead of three gave 699 mVpp and -1.66%. The amplitude is set by a soft limiter whose
 small-signal loop gain r is only 1.12 at ss_cold, 1.41 at tt and 1.89 at ff_hot, so it also
 moves with mismatch, which probably explains most of the 1.2 to 6.9% spread over the samples
-(not run). The cure is a smaller oscillation. A limiter pair in weak inversion clips at a few
-thermal voltages instead of at its overdrive, so node C settles near a third of today's swing
-at the same r, and a smaller MRC5 lowers its load on the CDBA1 inputs in proportion.
+(not run). The cure is a smaller oscillation. A limiter pair in weak inversion clips at a few thermal
+voltages instead of at its overdrive, so by estimate node C would settle near a third of
+today's swing at the same r, and a smaller MRC5 would lower its load on the CDBA1 inputs in
+proportion.
