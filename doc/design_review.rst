@@ -239,6 +239,69 @@ bench is named, and say whether they come from the schematic or the extracted co
      - ``f0_low_mismatch``, 171 to 214 kHz over 10 samples at tt with every sample resonant
        (same run).
 
+Findings on the balanced MRC drive
+----------------------------------
+
+DR-21 to DR-25 come from a reading of the balanced-drive revision by hand analysis, and DR-26 to
+DR-28 are faults measured on the second cut. The balanced drive is not yet in the filter, so
+DR-21 to DR-25 are open. The figures named below come from work on a branch, as the Design notes
+describe in the section "Balanced MRC drive, first cuts (not yet in the filter)".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Checked by
+   * - DR-21
+     - A one-sided MRC3 beside a balanced MRC1 halves g_b, doubling the peak gain and Q.
+     - blocks function rows and q_500k
+     - Open. The trial drives all four MRCs from one buffer type in all three CDBAs.
+     - ``ac500`` peak gain and Q at every corner, once the pair is in the filter.
+   * - DR-22
+     - A pair with each side at v doubles every g and brings back the full per-side swing.
+     - blocks f0_low and thd_500k
+     - Open. Every buffer cut gives (w+ - w-)/v of 0.975 to 0.999 in its block bench.
+     - ``tuning`` at every corner, and the pair's differential gain in the ``cdba`` bench.
+   * - DR-23
+     - Without the compression of the one-sided drive the tt transient gain rises toward the
+       function_tt limit unless the AC peak gain falls to +0.3 dB.
+     - blocks function_tt
+     - Open. In the trial a larger Rz brought the AC peak gain at tt to +0.28 dB (schematic).
+     - ``function`` and ``ac500`` at every corner.
+   * - DR-24
+     - A limiter on one side of w1 halves the test-mode loop gain.
+     - blocks test_code
+     - Open. The trial's limiter takes w1+ - w1-, and MRC5 its limited copy.
+     - ``testmode`` at every corner and over the samples.
+   * - DR-25
+     - The square-law common current of a balanced quad halves but stays, and a lower CDBA input
+       idle current would raise its share of HD2 through the path mismatch.
+     - blocks thd_500k_mismatch
+     - The CDBA input idle current stays at 20 uA, so the mirror overdrive is kept.
+     - ``thd`` over the 10 samples, once the pair is in the filter.
+   * - DR-26
+     - After a 2 Vpp burst the filter can stay dead at ss_cold.
+     - blocks operation after an overload
+     - Open, built after the balanced drive, since the pair changes every swing.
+     - An overload bench, still to be written.
+   * - DR-27
+     - VCM carries a quarter of the supply ripple to OUT.
+     - risks every readout on a shared supply
+     - Open, built after the balanced drive.
+     - A supply-rejection bench, still to be written.
+   * - DR-28
+     - The test-mode code reads 2.4 to 3.0% low at every corner.
+     - blocks test_code_mismatch
+     - Cause found, not yet removed. Two thirds is the gyrator's compression at the
+       oscillation's amplitude, a fifth MRC5's load on the CDBA1 inputs, and the rest small
+       terms, as the Design notes section "Why the test-mode code reads 2.4 to 3% low" shows.
+       The cure is a smaller oscillation.
+     - ``testmode`` at every corner and over the samples; the scratch decks named in that section.
+
 Repairs from the second reading of the plan
 -------------------------------------------
 

@@ -469,3 +469,75 @@ moves with mismatch, which probably explains most of the 1.2 to 6.9% spread over
 voltages instead of at its overdrive, so by estimate node C would settle near a third of
 today's swing at the same r, and a smaller MRC5 would lower its load on the CDBA1 inputs in
 proportion.
+
+## Balanced MRC drive, first cuts (not yet in the filter)
+
+Every MRC is to be driven from a pair w+ = X + v/2 and w- = X - v/2, so that the quad's even
+orders cancel and each side carries half the swing. The work below was done on a branch and has
+not replaced the one-sided drive, because no buffer cut meets its budgets yet.
+
+Cost, estimated before building. Each CDBA's buffer keeps its total output idle current, since
+each side of the pair carries half the swing and half the MRC current with ratio/2 output
+devices, but it gains a second level replica (5 uA), a second floating class-AB control (10 uA)
+and a larger error amplifier (10 to 20 uA). The second VW0 buffer (about 35 uA) goes, because no
+MRC draws from VW0 any longer. That is 25 to 35 uA more per CDBA, or 40 to 70 uA for the filter,
+against 660 uA today and the specification's 700 uA, so the error amplifiers must stay small.
+Each side's noise enters the pair's difference, as the w buffer's and the VW0 buffer's noise
+enter the one-sided drive today, so the pair's differential noise must stay near sqrt(2) x
+41 nV/rtHz at 500 kHz. Its lag must stay at or below today's wbuf with its MRC loads, -0.75
+degree at 500 kHz, since every degree costs about 9% of R.
+
+The cell is `wbal` (ports in, ref, outp, outn), each half a wbuf-like loop with a class-AB
+common-source output. Its block bench drives `in` about VCM with the real w1 loads (MRC2 and
+MRC4 balanced into two CDBAs) beside today's wbuf driving the same loads from one side. Figures
+at tt, schematic, 0.6 V peak at 500 kHz:
+
+| figure | wbuf today | 1: two degenerated pairs | 2: two pairs in odd symmetry | 3: follower, then a resistive stage |
+|---|---|---|---|---|
+| (w+ - w-)/v | 0.996 | 0.991 | 0.975 | 0.999 |
+| phase at 500 kHz (degrees) | -0.75 | -2.34 | -1.72 | -0.10 to -0.33 |
+| output impedance per side at 1 MHz (Ohm) | 38 | 203 | 65 and 118 | 136 |
+| HD2 and HD3 of w+ - w- (dBc) | -61 and -57 | -42 and -43 | -45 and -49 | not measured |
+| HD2 and HD3 of the MRC current (dBc) | -34 and -35 | -42 and -43 | -45 and -46 | not measured |
+| noise at 500 kHz (nV/rtHz) | 41 | 265 | 148 | 111 |
+| supply current (uA) | 54 | 71 | 94 | 87 to 96 |
+
+1. Each half's error amplifier senses (in, ref) with one pair and (u, ref) with a pair of twice
+   the transconductance. Both pairs see the full signal without feedback, so they need
+   degeneration (rhigh, about 150 kOhm a side), which cuts their gm five to seven times and costs
+   lag, output impedance and noise.
+2. The plus half holds f(in - u+) + f(ref - u+) = 0 with two equal pairs, which gives u+ =
+   (in + ref)/2 for any odd pair curve, and the minus half holds u- = 2 ref - u+ the same way.
+   Each pair sees only v/2, but the two pairs of a half sit at different common modes, and body
+   effect leaves HD2 of about -45 dBc. The minus half follows the plus half and lags it by one
+   loop. A coupled form, in which both halves settle together, lagged only 0.5 to 1.1 degrees
+   but rang near 45 MHz.
+3. A unity follower from z (today's loop) is followed by a stage with equal rppd input and
+   feedback resistors about X. No amplifier sees more than its error, so the gain and balance
+   are exact and the lag is the lowest, but the resistors' and the second stage's noise nearly
+   triple the noise, and the current is at the top of the estimate. This cut was still being worked on
+   when these notes were written, and its distortion was not yet measured.
+
+Cut 2 was put into the whole filter on the branch (every MRC balanced, the limiter on w1+ - w1-,
+the second VW0 buffer removed), and `signoff sim` was run on the schematic. THD at tt fell from
+-31.8 dBc to -42.8 dBc. The pair's extra lag raised Q to 5.74 and the AC peak gain to +2.41 dB
+with the present Rz of about 930 Ohm. Rz of rppd 2 um x 11 um gave Q 5.25 and +1.64 dB, and
+2 um x 15 um gave 4.84 and +0.95 dB. With 2 um x 19 um (about 2.5 kOhm) and R of 2 um x 60 um,
+Q was 4.18, 3.44 and 5.27 at tt, ss_cold and ff_hot, the peak gains +0.28, +0.16 and +0.57 dB,
+and THD -43.1 dBc at tt and -42.1 dBc at ss_cold. R must come back down to about 2 um x 53 um to
+centre Q at 4.75. The operating points at ff_hot needed ngspice's transient fallback at every
+step of the VB search, and f0 read from one step to the next scattered by up to 3.5%, so the
+search ran all its steps there.
+
+With cut 1 in place, the model's block sweeps were changed to read the pairs (gains and
+gyration conductances per volt across each pair, both sides' output impedances), and the model
+bench gave f0 errors of 0.10%, 0.20% and 0.07% at tt, ss_cold and ff_hot against the whole
+filter. The core was drawn again with the pair (23,888 um2, zero DRC errors and an LVS match with
+its eight rhigh resistors). Magic writes rhigh without its EXTBlock and nSD layers, so that
+layout needed a short step after Magic that adds them to the GDS.
+
+What is still needed before the pair replaces the one-sided drive: a buffer with the lag of
+cut 3 and noise near today's, inside the current budget, then R and Rz set again, every row at
+the three corners and over the samples, the test-mode limiter, the fault patches for the new
+netlists, and operating points that converge without the transient fallback, since that
+fallback alone would take the CI run past its 30 minutes.
