@@ -524,7 +524,8 @@ the second VW0 buffer removed), and `signoff sim` was run on the schematic. THD 
 with the present Rz of about 930 Ohm. Rz of rppd 2 um x 11 um gave Q 5.25 and +1.64 dB, and
 2 um x 15 um gave 4.84 and +0.95 dB. With 2 um x 19 um (about 2.5 kOhm) and R of 2 um x 60 um,
 Q was 4.18, 3.44 and 5.27 at tt, ss_cold and ff_hot, the peak gains +0.28, +0.16 and +0.57 dB,
-and THD -43.1 dBc at tt and -42.1 dBc at ss_cold. R must come back down to about 2 um x 53 um to
+and THD -43.1 dBc at tt and -42.1 dBc at ss_cold. The tone run at ff_hot did not finish within
+signoff's 30 minutes, so it gave no THD. R must come back down to about 2 um x 53 um to
 centre Q at 4.75. The operating points at ff_hot needed ngspice's transient fallback at every
 step of the VB search, and f0 read from one step to the next scattered by up to 3.5%, so the
 search ran all its steps there.
