@@ -104,7 +104,7 @@ idd_enabled). OUT follows node B, and its DC level is VCM.
 ![Wake-up envelope at 500 kHz](wakeup.png)
 
 The response, wake-up and test-mode plots are drawn by `make plots` from the `.ci/run` of
-commit df6324c named under Results.
+commit df6324c (2026-12-24, empty HOME, 45 minutes on 8 cores).
 
 THD grows with the input, because the MRC quads, driven from one side, produce a second harmonic
 that the quad's symmetry does not cancel. The table comes from `make thd-sweep` (commit 200830f,
@@ -164,7 +164,7 @@ against the whole filter. The tables below were printed by `python3 -m gyrator.r
 run named above them. `make demo` runs the typical corner's benches side by side and prints the
 same table for tt alone.
 
-The run is the `.ci/run` of 2026-12-24 on a clean clone of commit df6324c (empty HOME, 45 minutes on 8 cores). In it 25 of the specification's 28 items passed, every failure was
+The run is the `.ci/run` of 2026-12-25 on a clean clone of commit 063f0a6 (empty HOME, 26 minutes on 8 cores). In it 25 of the specification's 28 items passed, every failure was
 on the pending list, and all four planted faults were caught. The drawn core alone passed its
 own run (zero DRC errors, an LVS match, area 19,115 um2).
 
@@ -172,14 +172,14 @@ own run (zero DRC errors, an LVS match, area 19,115 um2).
 |---|---|---|---|---|---|
 | f0_low | at most 250 kHz | 191.6 | 209.8 | 173.1 | met |
 | f0_high | at least 1000 kHz | 2064 | 2011 | 2033 | met |
-| q_500k | 3.5 to 6.5 | 4.733 | 3.812 | 6.105 | met |
-| thd_500k | at most -40 dBc | -31.84 | -36.32 | -29.01 | missed, pending |
+| q_500k | 3.5 to 6.5 | 4.733 | 3.813 | 6.105 | met |
+| thd_500k | at most -40 dBc | -31.84 | -36.33 | -29.01 | missed, pending |
 | wakeup | at most 25 us | 8 | 6 | 10 | met |
 | idd_enabled | at most 700 uA | 660.6 | - | - | met |
 | idd_powerdown | at most 1 uA | 0.02101 | 0.02237 | 0.02306 | met |
-| test_code | at most 5 % | 2.989 | 2.385 | 2.977 | met |
-| function_tt | -1.5 to 0.5 dB | -0.161 | - | - | met |
-| function_corners | -2 to 1 dB | -0.161 | -0.3016 | 0.03755 | met |
+| test_code | at most 5 % | 2.989 | 2.376 | 2.973 | met |
+| function_tt | -1.5 to 0.5 dB | -0.164 | - | - | met |
+| function_corners | -2 to 1 dB | -0.164 | -0.3051 | 0.03291 | met |
 | stability | at most 2 mV | 6.52e-04 | 1.48e-05 | 0.01158 | met |
 | loops | at most 20 % | 11.59 | 13.12 | 13.69 | met |
 | cdba_rin | at most 1590 Ohm | 17.9 | 25.57 | 14.65 | met |
@@ -200,7 +200,7 @@ own run (zero DRC errors, an LVS match, area 19,115 um2).
 | f0_low_mismatch | at most 250 kHz | 170.8 | 214 | met |
 | q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
 | thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
-| test_code_mismatch | at most 5 % | 1.198 | 6.926 | missed, pending |
+| test_code_mismatch | at most 5 % | 1.198 | 6.936 | missed, pending |
 
 The model also predicts the output noise over the half-power band and the THD of a tone, from
 the same block sweeps. Over the eight record points at each corner (`make model-record` at

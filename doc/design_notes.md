@@ -434,6 +434,11 @@ Q of 4.7328 and Q over the 10 samples of 4.2401 to 5.5379, against 4.733 and 4.2
 the `.ci/run` of commit df6324c. `thd`, `function` and `wakeup` at tt (no samples) gave
 -31.841 dBc, -0.164 dB and 8 us, against -31.84 dBc, -0.161 dB and 8 us there.
 
+With both changes, the `.ci/run` of commit 063f0a6 on a clean clone with an empty HOME took
+26 minutes on 8 cores (1544 s, 2026-12-25), of which the filter's rows took 20 minutes and the
+planted faults 4 minutes. Its figures match those of commit df6324c to within the search's
+tolerance (Results of the README).
+
 ## Why the test-mode code reads 2.4 to 3% low
 
 The test-mode oscillation was taken apart on the schematic core with scratch decks (not kept in
