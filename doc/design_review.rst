@@ -259,23 +259,29 @@ describe in the section "Balanced MRC drive, first cuts (not yet in the filter)"
    * - DR-21
      - A one-sided MRC3 beside a balanced MRC1 halves g_b, doubling the peak gain and Q.
      - blocks function rows and q_500k
-     - Open. The trial drives all four MRCs from one buffer type in all three CDBAs.
+     - Open. The trials drive all four MRCs from one buffer type in all three CDBAs. With
+       cut 3 the AC peak gain at tt was +0.14 dB (schematic, Design notes, Balanced MRC drive,
+       cut 3 in the whole filter).
      - ``ac500`` peak gain and Q at every corner, once the pair is in the filter.
    * - DR-22
      - A pair with each side at v doubles every g and brings back the full per-side swing.
      - blocks f0_low and thd_500k
-     - Open. Every buffer cut gives (w+ - w-)/v of 0.975 to 0.999 in its block bench.
+     - Open. Every buffer cut gives (w+ - w-)/v of 0.975 to 0.999 in its block bench, and cut 3
+       0.987 to 0.995 at the three corners in the ``cdba`` bench.
      - ``tuning`` at every corner, and the pair's differential gain in the ``cdba`` bench.
    * - DR-23
      - Without the compression of the one-sided drive the tt transient gain rises toward the
        function_tt limit unless the AC peak gain falls to +0.3 dB.
      - blocks function_tt
-     - Open. In the trial a larger Rz brought the AC peak gain at tt to +0.28 dB (schematic).
+     - Open. In the trials a larger Rz brought the AC peak gain at tt to +0.28 dB (cut 2) and
+       +0.14 dB (cut 3, transient gain -0.71 dB), both on the schematic. With cut 3, Q at ff_hot
+       then reached 6.68, because Rz does not track the pair's lag over corners.
      - ``function`` and ``ac500`` at every corner.
    * - DR-24
      - A limiter on one side of w1 halves the test-mode loop gain.
      - blocks test_code
-     - Open. The trial's limiter takes w1+ - w1-, and MRC5 its limited copy.
+     - Open. The trials' limiter takes w1+ - w1-, and MRC5 its limited copy. With cut 3 the
+       code read 0.57% low at tt (schematic).
      - ``testmode`` at every corner and over the samples.
    * - DR-25
      - The square-law common current of a balanced quad halves but stays, and a lower CDBA input
@@ -299,7 +305,8 @@ describe in the section "Balanced MRC drive, first cuts (not yet in the filter)"
      - Cause found, not yet removed. Two thirds is the gyrator's compression at the
        oscillation's amplitude, a fifth MRC5's load on the CDBA1 inputs, and the rest small
        terms, as the Design notes section "Why the test-mode code reads 2.4 to 3% low" shows.
-       The cure is a smaller oscillation.
+       The cure is a smaller oscillation. With the balanced pair of cut 3 each side swings half
+       as far, and the code read 0.57% low at tt (schematic, not yet in the filter).
      - ``testmode`` at every corner and over the samples; the scratch decks named in that section.
 
 Repairs from the second reading of the plan

@@ -547,3 +547,65 @@ cut 3 and noise near today's, inside the current budget, then R and Rz set again
 the three corners and over the samples, the test-mode limiter, the fault patches for the new
 netlists, and operating points that converge without the transient fallback, since that
 fallback alone would take the CI run past its 30 minutes.
+
+## Balanced MRC drive, cut 3 in the whole filter (not yet in the filter on main)
+
+Cut 3 was put into the whole filter on a branch, as the `wbal` cell of every CDBA, with all four
+MRCs balanced, the limiter on w1+ - w1- and the second VW0 buffer removed. Its resistive stage
+takes its x arm from VW0. The figures below are from `signoff sim` runs of single benches at
+single corners on that branch (2026-12-25), on the schematic core unless the text says otherwise.
+
+Three failures were met and mended on the way.
+
+1. The three resistive stages' common-mode loops coupled through VW0, which every x arm loads,
+   and rang near 40 MHz. w1+ and w1- swung 0.4 Vpp in common mode, and the supply current read
+   799 uA in a transient against 732 uA at the operating point. A bare capacitor on VW0 held
+   the ring at 3 pF (not at 1 pF), but then the VW0 buffer rang near 650 kHz. The capacitor now
+   hangs on about 3 kOhm of rppd, which damps the buffer's loop, and both rings are gone.
+2. In the `loops` bench w- overshot 70% after its 20 mV step. A run with VW0 from an ideal source
+   gave 4%, and a run with the other loops' steps removed gave 4.5%, so the kick came from the
+   current steps into the CDBA inputs. Their regulation pairs reference VW0, and their gate
+   capacitance threw the shared node, and every pair's common mode followed it. Each CDBA now
+   takes VW0 through about 20 kOhm and 1 pF (a gate-only load, so no DC error), and the pair's
+   common-mode loop references that filtered node. The `loops` row then read 11.6% at tt, set by
+   the OUT amplifier as before.
+3. The lead in the resistive arms (input capacitors 1.53 times the feedback ones) cut the
+   pair's lag to -0.31 degree, but its step overshot 28% even with an ideal VW0, over the
+   `loops` row's 20%. With equal capacitors the overshoot is 3 to 7% and the lag -1.79 degrees.
+
+Once stable, the filter drew 732 uA at tt. Output ratios of 8, 4 and 4 for the w1, w2 and w3 pairs (each side
+carries half the swing), a one-unit follower output and a ratio-2 VW0 buffer brought it to
+690.8 uA, inside the specification's 700 uA with little margin. Halving the common-mode loop's
+tail left the pair at 0.59 V and the supply at 2 mA, so that tail stays at 5 uA.
+
+With R of 2 um x 52 um and Rz of 2 um x 22 um (about 2.9 kOhm) on the schematic core:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| THD at OUT (dBc) | -44.4 | -44.8 | -43.5 |
+| Q | 4.74 | 3.65 | 6.68 |
+| AC peak gain (dB) | +0.14 | -0.53 | +1.40 |
+| (w+ - w-)/v, phase at 500 kHz (degrees) | 0.993, -1.79 | 0.995, -1.77 | 0.987, -1.92 |
+| Iz/V1 phase of CDBA1 with its MRC (180 is ideal) | 177.4 | 177.5 | 177.2 |
+
+At tt the transient gain was -0.71 dB (0.86 dB of compression), the output noise 337.8 uV
+against 351.3 uV with the one-sided drive, the supply current 690.8 uA, and the test-mode code
+0.57% below the AC f0 against 2.99% with the one-sided drive. The code's systematic error falls
+because each side now swings half as far at the oscillation's amplitude, which was most of the
+shift.
+
+THD is met at every corner, but Q at ff_hot is over the specification's 6.5. The pair's lag,
+about five times the one-sided drive's, is paid for by Rz, and the two do not track. The loss
+that Rz adds is Rz C/Cs, a fixed fraction of R at every corner, while the negative loss from a
+lag delta is about delta times the passive Q, which the passives move by 0.83 and 1.22. So the
+larger the lag that Rz cancels at tt, the wider Q spreads. The pair needs a lag near the one-sided
+drive's, without the step overshoot of a plain lead. A lead zero placed on the pair's own
+closed-loop pole is the next attempt.
+
+The core was drawn again with this pair (39,299 um2 with the long rppd arms folded into bars,
+zero DRC errors, an LVS match, and no step after Magic, since no rhigh is left in the core). With
+the extracted core, Q at tt rose to 6.24, the peak gain to +2.55 dB and THD to -35.0 dBc. The
+extraction shows 60 to 110 fF between anti-phase nets on neighbouring tracks (the output stage's
+gates gn1 and gn2, gp1 and gp2, and the outputs). The gates are compensated by about 13.5 fF
+each, so that coupling adds lag. The routing must keep those nets apart before the core can go
+into the filter.
