@@ -607,5 +607,20 @@ zero DRC errors, an LVS match, and no step after Magic, since no rhigh is left i
 the extracted core, Q at tt rose to 6.24, the peak gain to +2.55 dB and THD to -35.0 dBc. The
 extraction shows 60 to 110 fF between anti-phase nets on neighbouring tracks (the output stage's
 gates gn1 and gn2, gp1 and gp2, and the outputs). The gates are compensated by about 13.5 fF
-each, so that coupling adds lag. The routing must keep those nets apart before the core can go
-into the filter.
+each, so that coupling adds lag.
+
+The script now keeps a list of signal nets (p, n and z of the CDBA, and the pair's a, b, w0, the
+stage gates, the common-mode sense and the outputs) and puts a quiet net or a VSS shield track
+between any two of them. It also places the output stage's Miller capacitors beside their
+transistors, which shortens the gate nets. Every coupling among those nets then extracted below
+5 fF (wp to wn 4.7 fF, gn1 to gn2 0.5 fF), and each output-stage gate carried 38 to 78 fF of wiring
+instead of 128 to 174 fF (39,453 um2, zero DRC errors, an LVS match). `ac500` on the extracted core
+then gave:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Q | 4.83 | 3.68 | 6.97 |
+| AC peak gain (dB) | +0.32 | -0.46 | +1.77 |
+
+So the extracted core behaves as the schematic does, and Q at ff_hot is still over the
+specification's 6.5, for the reason above. The pair stays on its branch until its lag is cut.
