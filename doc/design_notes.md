@@ -208,12 +208,12 @@ It was built and run, and it failed for three reasons, so the one-sided drive st
   at 68 MHz with 170 mVpp, and the inverting amplifiers seemed unstable until that was found.
 - Each inverting amplifier lagged 0.7 to 1.8 degrees at 500 kHz, depending on its Miller
   capacitors. Every degree of loop lag is about -9% of R, so Q rose to 7.0 at tt and 9.6 at
-  ff_hot. A lead capacitor across the input arm cancelled the lag but made the w buffer ring.
+  ff_hot. A phase-lead capacitor across the input arm cancelled the lag but made the w buffer ring.
 - With Rz on node C sized to cancel the lag, the response at ss_cold rose towards unity above
   2 MHz, and the VB search found no band.
 
 A version that keeps it needs an inverting amplifier with more bandwidth at the same current, or
-a lead that does not load w, and a fresh stability check of every loop.
+a phase lead that does not load w, and a fresh stability check of every loop.
 
 ## Mismatch: contributors and the mirror cure
 
@@ -569,13 +569,13 @@ Three failures were met and mended on the way.
    takes VW0 through about 20 kOhm and 1 pF (a gate-only load, so no DC error), and the pair's
    common-mode loop references that filtered node. The `loops` row then read 11.6% at tt, set by
    the OUT amplifier as before.
-3. The lead in the resistive arms (input capacitors 1.53 times the feedback ones) cut the
+3. A phase-lead zero in the resistive arms (input capacitors 1.53 times the feedback ones) cut the
    pair's lag to -0.31 degree, but its step overshot 28% even with an ideal VW0, over the
    `loops` row's 20%. With equal capacitors the overshoot is 3 to 7% and the lag -1.79 degrees.
 
-Once stable, the filter drew 732 uA at tt. Output ratios of 8, 4 and 4 for the w1, w2 and w3 pairs (each side
-carries half the swing), a one-unit follower output and a ratio-2 VW0 buffer brought it to
-690.8 uA, inside the specification's 700 uA with little margin. Halving the common-mode loop's
+Once stable, the filter drew 732 uA at tt. Output ratios of 8, 4 and 4 for the w1, w2 and w3
+pairs (each side carries half the swing), a one-unit follower output and a ratio-2 VW0 buffer
+brought it to 690.8 uA, inside the specification's 700 uA with little margin. Halving the common-mode loop's
 tail left the pair at 0.59 V and the supply at 2 mA, so that tail stays at 5 uA.
 
 With R of 2 um x 52 um and Rz of 2 um x 22 um (about 2.9 kOhm) on the schematic core:
@@ -599,8 +599,7 @@ about five times the one-sided drive's, is paid for by Rz, and the two do not tr
 that Rz adds is Rz C/Cs, a fixed fraction of R at every corner, while the negative loss from a
 lag delta is about delta times the passive Q, which the passives move by 0.83 and 1.22. So the
 larger the lag that Rz cancels at tt, the wider Q spreads. The pair needs a lag near the one-sided
-drive's, without the step overshoot of a plain lead. A lead zero placed on the pair's own
-closed-loop pole is the next attempt.
+drive's, without the step overshoot of a plain phase-lead zero in the arms.
 
 The core was drawn again with this pair (39,299 um2 with the long rppd arms folded into bars,
 zero DRC errors, an LVS match, and no step after Magic, since no rhigh is left in the core). With
@@ -623,4 +622,13 @@ then gave:
 | AC peak gain (dB) | +0.32 | -0.46 | +1.77 |
 
 So the extracted core behaves as the schematic does, and Q at ff_hot is still over the
-specification's 6.5, for the reason above. The pair stays on its branch until its lag is cut.
+specification's 6.5, for the reason above.
+
+A slow phase-lead branch in the follower's replica feedback (about 300 kOhm of rppd and 0.44 pF
+from the replica node to VSS, with the follower's nulling resistor lengthened to damp it) then
+brought the pair's lag at 500 kHz to -0.60, -0.64 and -0.67 degree at tt, ss_cold and ff_hot,
+with the `loops` row at 12.7, 13.1 and 14.9% and the supply current unchanged. With Rz of
+2 um x 11 um, Q was 4.71, 3.77 and 6.25 and the AC peak gain +0.22, -0.12 and +0.94 dB, and THD
+at tt -44.2 dBc, -42.7 dBc in the worst of the 10 samples (schematic core, `signoff sim` on the
+branch at commit bca7140). That branch is not yet in the drawn core, and the test mode, noise,
+model, stability and wake-up benches have not been run with it, so the pair stays on its branch.
