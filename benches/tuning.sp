@@ -15,8 +15,13 @@ let vb_top = v(pvb_max)
 set vb_bottom = $&vb_bottom
 set vb_top = $&vb_top
 
-* low end: f0 at the top of the VB range
+* low end: f0 with the VB pin itself at the top of the range
+* Raise the source by the drop that the MRC gate divider's current makes across its resistance,
+* so that the pin, not the source, sits at vb_max.
 alter vvb dc = $vb_top
+op
+let vb_source = 2*$vb_top - v(vb)
+alter vvb dc = $&vb_source
 
 * worst DC offset of the w nodes from X there, where g is smallest
 op
@@ -26,6 +31,12 @@ let offsets[1] = abs(v(x1.w2) - v(x1.vw0))
 let offsets[2] = abs(v(x1.w3) - v(x1.vw0))
 let w_offset = vecmax(offsets)*1000
 echo "w_offset_mv = $&w_offset"
+let vb_pin = v(vb)
+echo "vb_pin_top_v = $&vb_pin"
+let gate_offset = (v(va) - v(x1.vbi))*1000
+echo "gate_offset_mv = $&gate_offset"
+let vb_current = -i(vvb)*1e6
+echo "vb_pin_ua = $&vb_current"
 ac dec 60 5k 5meg
 .include common/center.inc
 let f0_low = f_center/1000

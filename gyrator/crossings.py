@@ -14,8 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS_CONFIG = "benches/crossings.toml"
-CROSSINGS_BENCHES = ["cdba", "loops", "lvlshift", "ac500", "function", "thd", "wakeup", "testmode"]
-CROSSINGS_CORNERS = ["ss_hot", "ff_cold", "ss_bcs", "ff_wcs"]
+CROSSINGS_BENCHES = ["cdba", "loops", "lvlshift", "tuning", "ac500", "function", "thd", "wakeup", "testmode"]
+CROSSINGS_CORNERS = ["ss_hot", "ff_cold", "ff_cold_hv", "ss_bcs", "ff_wcs"]
 LONG_BENCHES = ["wakeup", "thd", "testmode", "function"]
 CROSSINGS_DOC = "doc/crossings.md"
 RSHUNT_CONFIG = "signoff/bpf.toml"

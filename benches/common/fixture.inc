@@ -4,7 +4,7 @@ Vddl vddl 0 {vddl}
 Vva vas 0 {va}
 Rva vas va 100
 Vvb vbs 0 2.5
-Rvb vbs vb 1k
+Rvb vbs vb 100
 
 * bench reference: a 10 uA PMOS mirror output drawn from VDD, which stops when the pin opens
 Vrs vdd_ref 0 {vdd}
