@@ -10,11 +10,12 @@ XRZ c cz vss rppd w=2u l=7u b=0 $ about 930 Ohm, centres Q between corners
 XCC1 cz vss cap_cmim w=57.7u l=57.7u $ 57.7 um square, 5 pF, half of C
 XCC2 cz vss cap_cmim w=57.7u l=57.7u $ twin of XCC1, C is 10 pF
 
-* MRC gate VB scaled by 72/73, so that at vb_max the gates sit 90 mV below VA and g stays near
-* 10 uS; closer to VA the MRCs' common current through a path mismatch can cancel g in a sample
-XRVT vb vbi vss rppd w=1u l=10u b=0 $ 2.6 kOhm, 1 part in 73
-XRVB vbi vbb vss rppd w=1u l=720u b=0 $ 187 kOhm, 72 times XRVT
-XSVB vbb en vss vss sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ carries the divider's 15 uA
+* MRC gate VB scaled by 88.6/89.6, so that at vb_max the gates sit 83 mV below VA. There f0 still
+* falls below 250 kHz with fast devices at -20 C and bcs caps, where K is highest, while g stays
+* near 9 uS at tt; closer to VA the MRCs' common current through a path mismatch can cancel g
+XRVT vb vbi vss rppd w=1u l=10u b=0 $ 2.6 kOhm, 1 part in 89.6
+XRVB vbi vbb vss rppd w=1u l=900u b=0 $ 230 kOhm, 88.6 times XRVT with the contact ends
+XSVB vbb en vss vss sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ carries the divider's 13 uA
 XCVB vbi vss cap_cmim w=25.8u l=25.8u $ 25.8 um square, 1 pF on the tap
 
 * gyrator: CDBA1 with MRC1 and MRC3 is the core; MRC2 and MRC1 face opposite ways
