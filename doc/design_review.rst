@@ -193,9 +193,9 @@ bench is named, and say whether they come from the schematic or the extracted co
      - ``function`` at every corner, which now holds the transient gain and prints
        ``compression_db`` (0.67 to 0.97 dB), ``thd`` (pending), the level table in the Design
        notes, section "X followed VDD, so the filter compressed at 200 mVpp", and the Crossing
-       corners record (make crossings at commit 34dd282). In that record ``function_corners`` is
-       met and ``thd_500k`` is missed at all four crossings. ``function_tt``, which the
-       specification states at tt only, is missed at ff_cold.
+       corners record (make crossings at commit 2fc28b6). In that record ``function_corners`` is
+       met and ``thd_500k`` is missed at all five crossings. ``function_tt``, which the
+       specification states at tt only, is missed at ff_cold and ff_cold_hv.
    * - DR-16
      - The w buffers' PMOS pull-down follower clipped w2 at 0.85 V at ss_cold, and the NMOS
        pull-up needed its gate near 2.9 V at 3.0 V and -20 C.
@@ -233,8 +233,9 @@ bench is named, and say whether they come from the schematic or the extracted co
    * - DR-20
      - At vb_max a gyration conductance can pass through zero in a mismatch sample.
      - blocks f0_low_mismatch
-     - Fixed. VB reaches the MRC gates through a 72/73 divider, so at vb_max they sit 90 mV below
-       VA and g stays near 10 uS, and the path match of DR-18 keeps the w nodes near X.
+     - Fixed. VB reaches the MRC gates through an 88.6/89.6 divider, so at vb_max they sit 83 mV
+       below VA and g stays near 9 uS at tt, and the path match of DR-18 keeps every sample
+       resonant.
        ``tuning`` prints ``w_offset_mv``, the worst DC offset of the w nodes from X at vb_max.
      - ``f0_low_mismatch``, 171 to 214 kHz over 10 samples at tt with every sample resonant
        (same run).
@@ -332,3 +333,8 @@ Repairs from the second reading of the plan
      - Measured with and without it (``make rshunt``), as the Design notes describe in the
        section "The rshunt option, measured on its own".
      - ``make rshunt``.
+   * - R3-3
+     - Fast devices at -20 C with bcs caps gave f0 of 261 kHz at vb_max.
+     - blocks f0_low
+     - The MRC gates sit 83 mV below VA at vb_max (237 kHz).
+     - ``tuning`` at ff_cold and ff_cold_hv, crossing record.

@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bpf.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 
+# Conditions of a row's bench that its name does not give
+CONDITIONS = {"idd_enabled": "no input"}
+
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -50,6 +53,10 @@ def corner_of(where):
     return where.split()[0]
 
 
+def label(name):
+    return f"{name}, {CONDITIONS[name]}" if name in CONDITIONS else name
+
+
 def tables(run, corners):
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     values = load(run)
@@ -76,13 +83,13 @@ def tables(run, corners):
             numbers = [value for _, value in found]
             least = number(min(numbers)) if numbers else "-"
             greatest = number(max(numbers)) if numbers else "-"
-            spread.append(f"| {row['name']} | {limit_text(row)} | {least} | {greatest} | {status} |")
+            spread.append(f"| {label(row['name'])} | {limit_text(row)} | {least} | {greatest} | {status} |")
         else:
             cells = []
             for corner in corners:
                 here = [value for where, value in found if corner_of(where) == corner]
                 cells.append(number(here[0]) if here else "-")
-            lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+            lines.append(f"| {label(row['name'])} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines), "\n".join(spread)
 
 

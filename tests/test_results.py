@@ -21,6 +21,12 @@ def test_rows_met_missed_and_without_figure():
     assert row_of(spread, "q_500k_mismatch").startswith("| q_500k_mismatch | 3.5 to 6.5 | 4.2 | 5.5 | met")
 
 
+def test_row_condition_follows_its_name():
+    table, _ = results.tables(CASE, ["tt"])
+    assert row_of(table, "idd_enabled, no input").startswith("| idd_enabled, no input | at most 700 uA |")
+    assert row_of(table, "q_500k").startswith("| q_500k | 3.5 to 6.5 |")
+
+
 def test_typical_corner_alone():
     table, _ = results.tables(CASE, ["tt"])
     assert row_of(table, "q_500k").endswith("| 4.73 | met |")

@@ -33,7 +33,7 @@ f0 = g / (2 pi sqrt(C Cs))        Q = sqrt(C / Cs) / (g R)
 ```
 
 so f0 is linear in g and Q falls as 1/f0. Each MRC is a quad of equal triode NMOS whose gates
-sit at VA and at VB scaled by 72/73, and VB sets g. Rz in series with C gives a phase lead that
+sit at VA and at VB scaled by 88.6/89.6, and VB sets g. Rz in series with C gives a phase lead that
 cancels most of the CDBAs' loop lag, which would otherwise act as a negative loss. CDBA1 with
 MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
 
@@ -47,9 +47,9 @@ MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
 | VDDL | 1.2 V | slicer output stage, down-shifters and counter rail switch |
 | VDDC | VDDL when EN is high | counter's switched rail, off in power-down |
 | IN | analog | input, AC-coupled by Cs, from a source impedance of at most 100 Ohm, and driven or AC-grounded in test mode |
-| OUT | analog | band-pass output at the VCM level (about 1.75 to 1.86 V), for loads up to 5 pF |
+| OUT | analog | band-pass output at the VCM level (about 1.75 to 1.86 V), for loads of 3 to 5 pF. A lighter load leaves the output amplifier with little phase margin. |
 | VA | analog | MRC reference gate, 3.0 V |
-| VB | analog | tuning voltage, 1.8 to 2.95 V, which draws about 15 uA while EN is high |
+| VB | analog | tuning voltage, 1.8 to 2.95 V, which draws about 13 uA while EN is high |
 | IBIAS | analog | 10 uA reference current drawn from VDD |
 | EN, TEST | 3.3 V logic | enable and production test mode, switching between 1.3 and 1.6 V |
 | OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted RDY and TEST, to the counter |
@@ -88,7 +88,9 @@ record.
 
 VB for a given f0 moves by up to 0.11 V over the corners and by some 20 mV over mismatch, so a
 system that needs f0 within a few percent trims VB once, for example with the test mode below.
-Near vb_max the MRC gates sit 90 mV below VA, where g is still about 10 uS.
+At vb_max the MRC gates sit 83 mV below VA, where g is about 9 uS at tt. There the path mismatch
+of the CDBAs moves the peak gain by several dB from sample to sample (-8.8 to +3.3 dB over 10
+samples at tt in `signoff sim signoff/bpf.toml tuning --samples 10` at commit 2fc28b6).
 
 ![Tuning curve, model and transistors](tuning.png)
 
@@ -96,8 +98,9 @@ Near vb_max the MRC gates sit 90 mV below VA, where g is still about 10 uS.
 
 Raise EN with VA, VB and IBIAS present. A wake-up timer holds nodes A, B and C at VCM for about
 2.5 us, and the output lies within 1 dB of its steady state 6 to 10 us after EN rises (row
-wakeup of the Results). The filter draws about 660 uA from VDD at tt and 3.3 V (row
-idd_enabled). OUT follows node B, and its DC level is VCM.
+wakeup of the Results). The filter draws about 660 uA from VDD at tt and 3.3 V with no input
+signal (row idd_enabled). The class-AB stages draw more while a signal near f0 is present. OUT
+follows node B, and its DC level is VCM.
 
 ![Response with VB set for 500 kHz](response_500k.png)
 
@@ -216,8 +219,8 @@ the worst of the three) and give the model curve's distance from a straight line
 ## Known limits
 
 - THD at 500 kHz with 200 mVpp (-29 to -36 dBc in the run of the Results) misses the
-  specification's -40 dBc at every corner, and so does its -25.6 to -36.9 dBc at the four
-  crossing corners (make crossings at commit 34dd282, Crossing corners record). Its cause, the
+  specification's -40 dBc at every corner, and so does its -25.7 to -36.9 dBc at the five
+  crossing corners (make crossings at commit 2fc28b6, Crossing corners record). Its cause, the
   MRC quad's second harmonic under one-sided drive, and three attempts are described in the
   Design notes, section "THD: the MRC quad's own second harmonic".
 - The test-mode code error over mismatch reaches 6.9% against the specification's 5% (row
@@ -225,5 +228,5 @@ the worst of the three) and give the model curve's distance from a straight line
 - The output noise, a stretch row, is 320 to 380 uVrms against the specification's 100 uVrms
   (row noise).
 - At the crossing corner of slow transistors at -20 C and 3.0 V with bcs passives, the test-mode
-  code error is 5.3% against the specification's 5% (make crossings at commit 34dd282, Crossing
+  code error is 5.3% against the specification's 5% (make crossings at commit 2fc28b6, Crossing
   corners record).

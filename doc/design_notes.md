@@ -327,6 +327,40 @@ f0_low_mismatch stayed open until the path mismatch itself was reduced. With the
 mirrors (section "Mismatch: contributors and the mirror cure") every sample is resonant, 170.8 to 214 kHz in the `.ci/run` of
 2026-12-24 on a clean clone of commit 4e66959.
 
+## f0 at vb_max with fast devices at -20 C
+
+The tuning bench ran at tt, ss_cold and ff_hot only, and it drove VB through the fixture's
+1 kOhm, across which the divider's 15.7 uA held the pin about 15 mV below vb_max. With the pin
+itself at vb_max, f0_low was 261.35 kHz at ff_cold (ff, -20 C, 3.0 V, bcs passives) and
+261.90 kHz at 3.6 V, over the specification's 250 kHz. K is highest there and C and Cs are
+smallest, while the divider still held the gates 91.4 mV below VA, and f0 moves about 3 kHz per
+mV of gate voltage at that corner.
+
+The fixture now drives VB from 100 Ohm, as it does VA, and the tuning bench raises its source
+by the drop that it measures, so that the pin sits at vb_max. The crossing record runs the
+tuning bench at ff_cold and at ff_cold_hv (the same corner at 3.6 V). The divider's bottom leg
+was lengthened from 720 um to 900 um of rppd, which puts the gates 83.0 to 83.2 mV below VA at
+vb_max and lowers the pin current to 12.7 to 14.1 uA. The figures below are from `signoff sim`
+of `tuning` (and `ac500` for Q) on the tree of commit 2fc28b6, extracted core, with the pin at
+vb_max in both columns.
+
+| figure | gates 91.4 mV below VA | gates 83.0 mV below VA |
+|---|---|---|
+| f0_low at ff_cold, 3.0 V (kHz) | 261.35 | 237.35 |
+| f0_low at ff_cold_hv, 3.6 V (kHz) | 261.90 | 237.83 |
+| f0_low at tt (kHz) | 163.35 | 148.75 |
+| f0_low over 10 samples at tt (kHz) | 143.2 to 185.5 | 126.3 to 170.6 |
+| `w_offset_mv` over the samples | 129 to 381 | 141 to 418 |
+| peak gain at vb_max over the samples (dB) | -5.9 to +3.9 | -8.8 to +3.3 |
+| Q over 10 samples at tt, VB set for 500 kHz | not run | 4.240 to 5.538 |
+
+Every sample stays resonant at vb_max, and g there is about 9.3 uS at tt. The cost is at the
+top of the range under mismatch, where the w nodes' DC offsets grow by about a tenth and the
+peak gain spreads further. At ss_cold and ff_hot f0_low is 164.79 and 132.36 kHz. The MRC gates
+take the same voltage for 500 kHz as before, so Q matches the last whole run's 4.24 to 5.54.
+Raising C and Cs instead would have kept g at vb_max, but it would have changed R, Rz and every
+500 kHz row, so it was not tried.
+
 ## The rshunt option, measured on its own
 
 Every simulation runs with the ngspice option `rshunt=1e12`, which the first cut added for
