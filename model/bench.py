@@ -17,7 +17,7 @@ from gyrator.post import ac_response, read_sweep, real_vector
 from gyrator.testmode import spiceinit
 from model import blocks, decks, distortion, noise
 from model.decks import DeckError
-from model.filter import Resonator
+from model.filter import NoResonance, Resonator
 
 POINTS = 64
 TARGETS = [250e3, 500e3, 1e6]
@@ -125,9 +125,33 @@ def curve_record(folder, points, passives, responses, kelvin, vcm):
 
 
 def tuning_curve(points, passives):
-    responses = [Resonator(point, passives).response() for point in points]
-    print(f"model: tuning curve solved at {len(responses)} points", file=sys.stderr, flush=True)
-    return responses
+    """The model's response at each VB point, up to the first point where it has none.
+
+    A point has none where a gyration conductance is not positive or the peak leaves the search
+    band. Such points may only end the curve, at the top of the VB range where g is smallest, so
+    one that lies between resonant points fails the bench.
+    """
+    responses, reasons = [], []
+    for point in points:
+        if not blocks.gyrating(point):
+            responses.append(None)
+            reasons.append(f"a gyration conductance at VB = {point.vb:.4g} V is not positive")
+            continue
+        try:
+            responses.append(Resonator(point, passives).response())
+        except NoResonance as error:
+            responses.append(None)
+            reasons.append(str(error))
+    live = next((k for k, response in enumerate(responses) if response is None), len(responses))
+    if all(response is None for response in responses):
+        raise MeasureError(f"the model resonates at no VB point: {reasons[0]}")
+    if any(response is not None for response in responses[live:]):
+        raise MeasureError(f"the model has no resonance below a resonant VB point: {reasons[0]}")
+    for reason in reasons:
+        print(f"model: {reason}", file=sys.stderr, flush=True)
+    print(f"model: tuning curve solved at {live} points, with no resonance at the {len(points) - live} "
+          f"highest", file=sys.stderr, flush=True)
+    return responses[:live]
 
 
 def check_on_curve(f_target, f0_values):
@@ -202,18 +226,22 @@ def cell(value, scale=1.0):
 def write_curve(path, corner, points, responses, curve, checks):
     """The model's tuning curve, with the whole filter's figures at the points simulated.
 
-    curve holds the model's noise and THD at every point, or None for each, and checks maps a
-    point's index to the whole filter's response, noise and THD there.
+    responses and curve cover the resonant points, which come first, and the points beyond them
+    get their block figures alone. curve holds the model's noise and THD at each resonant point,
+    or None for each, and checks maps a point's index to the whole filter's response, noise and
+    THD there.
     """
     with open(path, "w", newline="") as file:
         writer = csv.writer(file, lineterminator="\n")
         writer.writerow(["corner", "vb_v", "model_f0_khz", "model_q", "model_gain_db", "g_a_us", "g1_a_us",
                          "model_noise_uvrms", "model_thd_dbc", "transistor_f0_khz", "transistor_q",
                          "transistor_gain_db", "transistor_noise_uvrms", "transistor_thd_dbc"])
-        for index, (point, response, (model_noise, model_thd)) in enumerate(zip(points, responses, curve)):
-            row = [corner, f"{point.vb:.6g}", f"{response.f0 / 1e3:.6g}", f"{response.q:.6g}",
-                   f"{response.gain_db:.6g}", f"{point.g_a[0].real * 1e6:.6g}", f"{point.g1_a[0].real * 1e6:.6g}",
-                   cell(model_noise, 1e6), cell(model_thd)]
+        for index, point in enumerate(points):
+            response = responses[index] if index < len(responses) else None
+            model_noise, model_thd = curve[index] if index < len(curve) else (None, None)
+            row = [corner, f"{point.vb:.6g}"]
+            row += [f"{response.f0 / 1e3:.6g}", f"{response.q:.6g}", f"{response.gain_db:.6g}"] if response else ["", "", ""]
+            row += [f"{point.g_a[0].real * 1e6:.6g}", f"{point.g1_a[0].real * 1e6:.6g}", cell(model_noise, 1e6), cell(model_thd)]
             transistor, transistor_noise, transistor_thd = checks.get(index, (None, None, None))
             row += [f"{transistor.f0 / 1e3:.6g}", f"{transistor.q:.6g}", f"{transistor.gain_db:.6g}"] if transistor else ["", "", ""]
             row += [cell(transistor_noise, 1e6), cell(transistor_thd)]
@@ -298,8 +326,10 @@ def main(argv=None):
 
     # Solve the model over the VB range from its block sweeps
     vb_values = list(np.linspace(vb_min, vb_max, POINTS))
-    passives, points, impedances, nodes, vcm = simulate_blocks(folder, header, netlist, vb_values, bool(args.record))
-    responses = tuning_curve(points, passives)
+    passives, all_points, impedances, nodes, vcm = simulate_blocks(folder, header, netlist, vb_values,
+                                                                   bool(args.record))
+    responses = tuning_curve(all_points, passives)
+    points, vb_values = all_points[:len(responses)], vb_values[:len(responses)]
     f0_values = [response.f0 for response in responses]
     if args.record:
         curve = list(zip(*curve_record(folder, points, passives, responses, kelvin, vcm)))
@@ -351,8 +381,9 @@ def main(argv=None):
     for peak, value in zip(AMPLITUDES, sweep_thds):
         if value is not None:
             print(f"thd_{2e3 * peak:.0f}mvpp_dbc_transistor = {value:.6g}")
-    write_curve(folder / CURVE, corner, points, responses, curve,
+    write_curve(folder / CURVE, corner, all_points, responses, curve,
                 dict(zip(checks, zip(transistors, transistor_noises, check_thds))))
+    print(f"model_points_without_resonance = {len(all_points) - len(points)}")
     print(f"f0_linearity_pct = {linearity_pct(vb_values, f0_values):.6g}")
     print(f"f0_error_pct = {measure.worst(errors):.6g}")
     return 0

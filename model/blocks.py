@@ -63,6 +63,9 @@ def interpolate(freq, values, f):
     return values[k] + share * (values[k + 1] - values[k])
 
 
+GYRATION = ("g_a", "g_b", "g1_a", "g1_b")
+
+
 def _sweep(path, names):
     record = read_sweep(str(path), "frequency")
     vectors = {name: record.vector(name) for name in names}
@@ -82,6 +85,16 @@ def _check_positive(name, values, vb):
     low = values[LOW_INDEX].real
     if not (math.isfinite(low) and low > 0):
         raise MeasureError(f"{name} at VB = {vb:.4g} V is {low:.4g}, not positive")
+
+
+def _check_finite(name, values, vb):
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} at VB = {vb:.4g} V is not finite")
+
+
+def gyrating(blocks):
+    """Whether all four gyration conductances are positive, so that the gyrator is an inductor."""
+    return all(getattr(blocks, name)[LOW_INDEX].real > 0 for name in GYRATION)
 
 
 def meter(instance, port):
@@ -128,7 +141,11 @@ def read_point(folder, index, vb):
         rin={"p2": _ratio(c["v(p2)"], out_a2, "rin p2"), "n2": _ratio(c["v(n2)"], out_b2, "rin n2"),
              "p3": _ratio(c["v(p3)"], out_b4, "rin p3"), "n3": _ratio(c["v(n3)"], out_a4, "rin n3")},
     )
-    for name in ["g_a", "g_b", "g1_a", "g1_b", "aw1", "aw2", "aw3", "a_out"]:
+    # A gyration conductance through zero is a finding about the blocks, which the bench
+    # reports, while a buffer gain that is not positive can only be a misread sweep
+    for name in GYRATION:
+        _check_finite(name, getattr(blocks, name), vb)
+    for name in ["aw1", "aw2", "aw3", "a_out"]:
         _check_positive(name, getattr(blocks, name), vb)
     return blocks
 

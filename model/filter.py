@@ -18,6 +18,10 @@ TOLERANCE = 1e-12
 STEP = 1e-5
 
 
+class NoResonance(MeasureError):
+    """The model's response has no peak inside the search band."""
+
+
 @dataclass(frozen=True)
 class Response:
     f0: float
@@ -85,7 +89,7 @@ class Resonator:
         levels = np.array([self.gain_db(f) for f in grid])
         k = int(np.argmax(levels))
         if k == 0 or k == len(grid) - 1:
-            raise MeasureError(f"model at VB = {self.blocks.vb:.4g} V peaks at the edge of its band ({grid[k]:.4g} Hz)")
+            raise NoResonance(f"model at VB = {self.blocks.vb:.4g} V peaks at the edge of its band ({grid[k]:.4g} Hz)")
 
         # Refine the peak where the slope in log f, taken by central difference, changes sign
         def slope(x):

@@ -367,10 +367,25 @@ def test_missing_block_vector_fails(tmp_path):
         blocks.read_point(tmp_path, 0, 2.6)
 
 
-def test_reversed_gyrator_sign_fails(tmp_path):
+def test_reversed_gyrator_sign_is_not_gyrating(tmp_path):
     write_point(tmp_path, 0, 40e-6)
+    assert blocks.gyrating(blocks.read_point(tmp_path, 0, 2.6))
     write_sweep(tmp_path / "a_0.txt", {"v(w2)": 1, "i(vha)": 0, "i(vhc)": 40e-6, blocks.meter("xg", "a_sense"): GS})
-    with pytest.raises(MeasureError, match="g_a .* not positive"):
+    assert not blocks.gyrating(blocks.read_point(tmp_path, 0, 2.6))
+
+
+def test_gyration_conductance_that_is_not_finite_fails(tmp_path):
+    write_point(tmp_path, 0, 40e-6)
+    write_sweep(tmp_path / "b_0.txt", {"v(w3)": 1, "v(out)": 1, "i(vhb)": 0, "i(vhc)": float("nan"),
+                                       blocks.meter("xg", "b_sense"): GS})
+    with pytest.raises(MeasureError, match="NaN or infinite"):
+        blocks.read_point(tmp_path, 0, 2.6)
+
+
+def test_reversed_buffer_gain_fails(tmp_path):
+    write_point(tmp_path, 0, 40e-6)
+    write_sweep(tmp_path / "a_0.txt", {"v(w2)": -1, "i(vha)": 0, "i(vhc)": 40e-6, blocks.meter("xg", "a_sense"): GS})
+    with pytest.raises(MeasureError, match="aw2 .* not positive"):
         blocks.read_point(tmp_path, 0, 2.6)
 
 
@@ -446,11 +461,12 @@ def test_nearest_point_and_range():
 class FakeNgspice:
     """Writes what each deck would write: ideal blocks, and a whole filter off by a set share."""
 
-    def __init__(self, filter_offset=0.0, drop=None, garble=None, quadratic=3e-6):
+    def __init__(self, filter_offset=0.0, drop=None, garble=None, quadratic=3e-6, reversed_points=()):
         self.filter_offset = filter_offset
         self.drop = drop
         self.garble = garble
         self.quadratic = quadratic
+        self.reversed_points = reversed_points
 
     def __call__(self, folder, name, text):
         (folder / f"{name}.sp").write_text(text)
@@ -462,7 +478,7 @@ class FakeNgspice:
             data = folder / bench.DATA
             values = [float(word) for word in re.search(r"compose vb_list values (.*)", text)[1].split()]
             for index, vb in enumerate(values):
-                write_point(data, index, g_at(vb))
+                write_point(data, index, -g_at(vb) if index in self.reversed_points else g_at(vb))
                 if "noise v(s_a)" in text:
                     write_noise(data, index)
                     write_dc(data, index, g_at(vb), quadratic=self.quadratic)
@@ -539,6 +555,36 @@ def test_bench_reports_the_worst_error(bench_folder, monkeypatch, capsys):
         curve = list(csv.DictReader(file))
     assert len(curve) == bench.POINTS
     assert sum(1 for row in curve if row["transistor_f0_khz"]) == len(bench.TARGETS)
+
+
+def test_bench_counts_the_top_points_without_resonance(bench_folder, monkeypatch, capsys):
+    # Stretch the range so that the curve still passes 250 kHz below the dead points
+    monkeypatch.setenv("SIGNOFF_VB_MAX", "3.05")
+    monkeypatch.setattr(bench, "run", FakeNgspice(filter_offset=0.02, reversed_points={62, 63}))
+    assert bench.cli([]) == 0
+    found = figures(capsys.readouterr().out)
+    report(f"{found['model_points_without_resonance']:.0f} points without resonance, "
+           f"f0_error_pct {found['f0_error_pct']:.4f}")
+    assert found["model_points_without_resonance"] == 2
+    assert found["f0_error_pct"] == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-3)
+    with open(bench_folder / bench.CURVE, newline="") as file:
+        curve = list(csv.DictReader(file))
+    assert len(curve) == bench.POINTS
+    assert [row["model_f0_khz"] == "" for row in curve] == [False] * 62 + [True] * 2
+
+
+def test_bench_reports_no_dead_point_of_a_whole_curve(bench_folder, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "run", FakeNgspice())
+    assert bench.cli([]) == 0
+    assert figures(capsys.readouterr().out)["model_points_without_resonance"] == 0
+
+
+@pytest.mark.parametrize("reversed_points", [{30}, {0, 1}, set(range(64))])
+def test_bench_fails_on_a_dead_point_below_the_top(bench_folder, monkeypatch, capsys, reversed_points):
+    monkeypatch.setattr(bench, "run", FakeNgspice(reversed_points=reversed_points))
+    assert bench.cli([]) == 1
+    expected = "resonates at no VB point" if len(reversed_points) == 64 else "below a resonant VB point"
+    assert expected in capsys.readouterr().err
 
 
 def test_bench_fails_on_a_missing_block_file(bench_folder, monkeypatch, capsys):

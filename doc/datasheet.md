@@ -76,15 +76,15 @@ fast corner (ff_hot) has fast transistors and best-case passives at 3.6 V and 85
 Hold VA at 3.0 V and set VB. A higher VB brings the MRC gates closer to VA, which lowers g and
 f0. The table gives VB for three frequencies, read from the model's 64-point tuning curve and
 compared with the whole filter in AC at eight of its points (`make model-record` at commit
-fa5ecd7, extracted core). In that record the model and the transistors agree within 0.08% in f0
+2fc28b6, extracted core). In that record the model and the transistors agree within 0.08% in f0
 and 1.3% in Q over the eight points at every corner. The plot below is drawn from the same
 record.
 
 | f0 | VB at tt | VB at ss_cold | VB at ff_hot | Q at tt |
 |---|---|---|---|---|
-| 1 MHz | 2.53 V | 2.57 V | 2.46 V | 2.4 |
-| 500 kHz | 2.78 V | 2.81 V | 2.75 V | 4.7 |
-| 250 kHz | 2.92 V | 2.93 V | 2.90 V | 8.5 |
+| 1 MHz | 2.51 V | 2.55 V | 2.44 V | 2.4 |
+| 500 kHz | 2.76 V | 2.79 V | 2.73 V | 4.7 |
+| 250 kHz | 2.90 V | 2.91 V | 2.88 V | 8.7 |
 
 VB for a given f0 moves by up to 0.11 V over the corners and by some 20 mV over mismatch, so a
 system that needs f0 within a few percent trims VB once, for example with the test mode below.
@@ -113,10 +113,10 @@ THD grows with the input, because the MRC quads, driven from one side, produce a
 that the quad's symmetry does not cancel. The table comes from `make thd-sweep` (commit 200830f,
 extracted core, VB set for 500 kHz at each corner). At 200 mVpp THD misses the specification's
 -40 dBc at every corner. In that sweep you reach -40 dBc with inputs up to about 80 mVpp at tt
-and 50 mVpp at ff_hot. The plot comes from `make model-record` at commit fa5ecd7, whose tones at
-the model's 500 kHz VB gave the same transistor figures within 0.1 dB. Its dashed lines are the
-model's estimate from HD2 and HD3 alone, which lies within 1.4 dB of the transistors at tt and
-ff_hot up to 200 mVpp, and 3 to 4.6 dB below them at ss_cold.
+and 50 mVpp at ff_hot. The plot comes from `make model-record` at commit 2fc28b6, whose tones at
+the model's 500 kHz VB gave the same transistor figures within 0.15 dB. Its dashed lines are the
+model's estimate from HD2 and HD3 alone, which lies within 1.7 dB of the transistors at tt and
+ff_hot up to 200 mVpp, and 3.0 to 4.4 dB below them at ss_cold.
 
 | input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -207,8 +207,8 @@ own run (zero DRC errors, an LVS match, area 19,115 um2).
 
 The model also predicts the output noise over the half-power band and the THD of a tone, from
 the same block sweeps. Over the eight record points at each corner (`make model-record` at
-commit fa5ecd7) its noise lies 1.2% to 2.2% above the whole filter's, and its THD at 200 mVpp
-within 2.4 dB of it at tt, 0.9 to 5.2 dB above it at ff_hot and 2.2 to 6.4 dB below it at
+commit 2fc28b6) its noise lies 1.2% to 2.2% above the whole filter's, and its THD at 200 mVpp
+within 2.2 dB of it at tt, 0.9 to 5.3 dB above it at ff_hot and 2.1 to 6.3 dB below it at
 ss_cold. Neither figure feeds a row.
 
 The model rows compare the model's f0 with the whole filter's at three VB settings (`model_f0`,

@@ -361,6 +361,21 @@ take the same voltage for 500 kHz as before, so Q matches the last whole run's 4
 Raising C and Cs instead would have kept g at vb_max, but it would have changed R, Rz and every
 500 kHz row, so it was not tried.
 
+## The model bench stopped at a dead point instead of failing
+
+With the gates 83 mV below VA and the VB pin at vb_max, the whole `.ci/run` of commit d7ec987
+no longer caught the planted fault `cdba_output_mirror`. Under the fault the held blocks gave
+g_a of -1.1 uS at VB = 2.95 V at ff_hot, and at tt the model's peak at that VB left its 10 MHz
+band. The model bench stopped with an error at both corners, and an error is not the failed row
+that the faults check asks for, although ss_cold alone gave an f0 error of 6.98%. A gyration
+conductance through zero at the top of the range is the failure that DR-20 describes, a finding
+about the blocks rather than a misread sweep. The bench now ends the curve at such points,
+prints their number and holds it at zero in the project row `model_resonance`, and still fails
+on a point without resonance below a resonant one. A buffer gain that is not positive still
+fails the read. With the fault applied to a copy, `signoff sim signoff/bpf.toml model` then gave
+f0 errors of 7.40%, 6.98% and 9.25% at tt, ss_cold and ff_hot and one, none and two points
+without resonance, and without it 0.056%, 0.044% and 0.076% with none.
+
 ## The rshunt option, measured on its own
 
 Every simulation runs with the ngspice option `rshunt=1e12`, which the first cut added for

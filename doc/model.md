@@ -91,6 +91,13 @@ three, in % of the transistor f0.
 over the points that tune 250 kHz to 1 MHz, in % of f0 at that point. The run folder holds the
 64-point curve as `model_tuning.csv` and the model's THD against amplitude as `model_thd.csv`.
 
+A curve point has no resonance where one of the four gyration conductances is not positive or
+the model's peak leaves 10 kHz to 10 MHz. Such points may only end the curve, at the top of the
+VB range where g is smallest. The bench then leaves them out of the curve, prints their number as
+`model_points_without_resonance` (held at zero by the project row `model_resonance`) and leaves
+their f0, Q and gain blank in `model_tuning.csv`. A point without resonance below a resonant one
+fails the bench.
+
 `make model-record` runs the same bench at tt, ss_cold and ff_hot with the whole filter simulated
 at 8 curve points spread over 250 kHz to 1 MHz. In that run the block sweep also takes the noise
 and the DC sweeps at all 64 VB points, so the curve carries the model's noise and its THD for a
@@ -98,11 +105,11 @@ and the DC sweeps at all 64 VB points, so the curve carries the model's noise an
 200 mVpp tone in transient at each of them, and the four tones of the amplitude sweep at the
 model's 500 kHz VB. The record writes `build/records/model/model_tuning.csv`,
 `build/records/model/model_thd.csv` and the run times in `build/records/model/runs.csv`. The noise
-and DC sweeps at every VB point and the twelve tones made each corner's run take 50 to 52
-minutes in the record at commit fa5ecd7 (three corners side by side, beside a CI run), so set
-`RECORDS_JOBS` to the number of ngspice runs your machine can spare. In that record the model
-came within 0.08% of the transistors in f0, 1.3% in Q and 2.2% in noise at every point, and
-its THD within 2.4 dB at tt, 5.5 dB at ff_hot and 6.4 dB at ss_cold.
+and DC sweeps at every VB point and the twelve tones made each corner's run take 57 to 59
+minutes in the record at commit 2fc28b6 (three corners side by side, beside other records and a
+CI run), so set `RECORDS_JOBS` to the number of ngspice runs your machine can spare. In that
+record the model came within 0.08% of the transistors in f0, 1.3% in Q and 2.2% in noise at
+every point, and its THD within 2.2 dB at tt, 5.3 dB at ff_hot and 6.3 dB at ss_cold.
 
 ## Limits
 
@@ -110,7 +117,9 @@ The blocks are characterised with nodes A, B and C at VCM. A DC current left on 
 the filter's own nodes off VCM, where the MRCs no longer have the g that was measured, so the
 model is valid only while those offsets stay small. The planted fault `cdba_output_mirror`
 (the n-path output mirror of each CDBA entered 32 um wide instead of 40 um, so it copies 4:5)
-shows this. Applied to a copy and run through `signoff sim signoff/bpf.toml model --corner tt`,
-it puts the model's f0 6.7% from the transistors'. The noise and THD figures rest on
+shows this. Applied to a copy and run through `signoff sim signoff/bpf.toml model`, it puts the
+model's f0 7.40%, 6.98% and 9.25% from the transistors' at tt, ss_cold and ff_hot, and leaves the
+model with no resonance at the top one or two VB points at tt and ff_hot (commit 2fc28b6 with
+the bench as now, extracted core). The noise and THD figures rest on
 the same held operating point, and the DC sweeps reach only 0.2 V from VCM, while node A swings
 about Q times the input at f0.
