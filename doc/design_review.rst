@@ -237,8 +237,8 @@ bench is named, and say whether they come from the schematic or the extracted co
        below VA and g stays near 9 uS at tt, and the path match of DR-18 keeps every sample
        resonant.
        ``tuning`` prints ``w_offset_mv``, the worst DC offset of the w nodes from X at vb_max.
-     - ``f0_low_mismatch``, 171 to 214 kHz over 10 samples at tt with every sample resonant
-       (same run).
+     - ``f0_low_mismatch``, 126 to 171 kHz over 10 samples at tt with every sample resonant and
+       the VB pin at vb_max (``.ci/run`` of commit fe780e8, extracted core).
 
 Findings on the balanced MRC drive
 ----------------------------------

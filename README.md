@@ -66,8 +66,9 @@ f0 = g/(2 pi sqrt(C Cs)), which is g/(2 pi C) with Cs and C both 10 pF, and Q = 
 
 The Datasheet is the user guide. It gives the operating conditions, how to set VB for a wanted
 f0, the test mode, power-down and wake-up, the plots and the known limits. The tables below are
-the same as its results and were printed by `python3 -m gyrator.results` from the `.ci/run` of 2026-12-25 on a clean clone of commit 063f0a6 (empty HOME, 26 minutes on 8 cores). The run ended SIGNOFF OPEN, with 25 of the specification's 28 items passed, every failure
-on `signoff/pending`, and all four planted faults caught.
+the same as its results and were printed by `python3 -m gyrator.results` from the `.ci/run` of 2026-12-25 on a clean clone of commit fe780e8 (empty HOME, 28 minutes
+on 8 cores). The run ended SIGNOFF OPEN, with 26 of its 29 items passed, every failure on
+`signoff/pending`, and all four planted faults caught.
 
 Every analog row simulates the extracted netlist of the drawn core, with the rest of the filter
 on its schematic and estimated wire loads outside the core. The logic rows come from the RTL in
@@ -75,21 +76,21 @@ Icarus and from the routed counter, and the model rows from the Python model.
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_low | at most 250 kHz | 191.6 | 209.8 | 173.1 | met |
-| f0_high | at least 1000 kHz | 2064 | 2011 | 2033 | met |
+| f0_low | at most 250 kHz | 148.7 | 164.8 | 132.4 | met |
+| f0_high | at least 1000 kHz | 2063 | 2011 | 2024 | met |
 | q_500k | 3.5 to 6.5 | 4.733 | 3.813 | 6.105 | met |
-| thd_500k | at most -40 dBc | -31.84 | -36.33 | -29.01 | missed, pending |
+| thd_500k | at most -40 dBc | -31.88 | -36.42 | -29.04 | missed, pending |
 | wakeup | at most 25 us | 8 | 6 | 10 | met |
-| idd_enabled | at most 700 uA | 660.6 | - | - | met |
-| idd_powerdown | at most 1 uA | 0.02101 | 0.02237 | 0.02306 | met |
-| test_code | at most 5 % | 2.989 | 2.376 | 2.973 | met |
+| idd_enabled, no input | at most 700 uA | 660.6 | - | - | met |
+| idd_powerdown | at most 1 uA | 0.007041 | 0.02237 | 0.0231 | met |
+| test_code | at most 5 % | 2.988 | 2.377 | 2.971 | met |
 | function_tt | -1.5 to 0.5 dB | -0.164 | - | - | met |
-| function_corners | -2 to 1 dB | -0.164 | -0.3051 | 0.03291 | met |
-| stability | at most 2 mV | 6.52e-04 | 1.48e-05 | 0.01158 | met |
+| function_corners | -2 to 1 dB | -0.164 | -0.3051 | 0.0327 | met |
+| stability | at most 2 mV | 0.01448 | 0.001296 | 0.07872 | met |
 | loops | at most 20 % | 11.59 | 13.12 | 13.69 | met |
 | cdba_rin | at most 1590 Ohm | 17.9 | 25.57 | 14.65 | met |
-| model_f0 | at most 3 % | 0.05509 | 0.04233 | 0.0767 | met |
-| f0_linearity | at most 5 % | 2.018 | 1.017 | 2.218 | met (stretch) |
+| model_f0 | at most 3 % | 0.05628 | 0.04356 | 0.076 | met |
+| f0_linearity | at most 5 % | 2.121 | 1.062 | 2.346 | met (stretch) |
 | noise | at most 100 uV | 351.3 | 316.6 | 382.8 | missed (stretch) |
 | logic_bench | at most 0 | 0 | - | - | met |
 | logic_reset | at most 0 | 0 | - | - | met |
@@ -102,14 +103,14 @@ Icarus and from the routed counter, and the model rows from the Python model.
 
 | row, 10 samples at tt | specification | least | greatest | status |
 |---|---|---|---|---|
-| f0_low_mismatch | at most 250 kHz | 170.8 | 214 | met |
+| f0_low_mismatch | at most 250 kHz | 126.3 | 170.6 | met |
 | q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
-| thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
-| test_code_mismatch | at most 5 % | 1.198 | 6.936 | missed, pending |
+| thd_500k_mismatch | at most -40 dBc | -33.4 | -28.02 | missed, pending |
+| test_code_mismatch | at most 5 % | 1.197 | 6.935 | missed, pending |
 
 The drawn core alone (`signoff run signoff/gyrator_core.toml` in the same `.ci/run`) has zero
-DRC errors in the kit's deck, an LVS match, an area of 19,115 um2 and an input resistance of 15
-to 26 Ohm. The Design notes record the failures met while building the filter, with their
+DRC errors in the kit's deck, an LVS match, an area of 19,115 um2 and an input resistance of
+14.5 to 24.3 Ohm. The Design notes record the failures met while building the filter, with their
 causes, their fixes and the attempts on the missed rows. The Design review lists each finding
 with the bench or run that checks it.
 

@@ -90,7 +90,7 @@ VB for a given f0 moves by up to 0.11 V over the corners and by some 20 mV over 
 system that needs f0 within a few percent trims VB once, for example with the test mode below.
 At vb_max the MRC gates sit 83 mV below VA, where g is about 9 uS at tt. There the path mismatch
 of the CDBAs moves the peak gain by several dB from sample to sample (-8.8 to +3.3 dB over 10
-samples at tt in `signoff sim signoff/bpf.toml tuning --samples 10` at commit 2fc28b6).
+samples at tt in the `tuning` bench of the `.ci/run` of the Results).
 
 ![Tuning curve, model and transistors](tuning.png)
 
@@ -106,8 +106,8 @@ follows node B, and its DC level is VCM.
 
 ![Wake-up envelope at 500 kHz](wakeup.png)
 
-The response, wake-up and test-mode plots are drawn by `make plots` from the `.ci/run` of
-commit df6324c (2026-12-24, empty HOME, 45 minutes on 8 cores).
+The response, wake-up and test-mode plots are drawn by `make plots` from the `.ci/run` of the
+Results (commit fe780e8).
 
 THD grows with the input, because the MRC quads, driven from one side, produce a second harmonic
 that the quad's symmetry does not cancel. The table comes from `make thd-sweep` (commit 200830f,
@@ -167,27 +167,28 @@ against the whole filter. The tables below were printed by `python3 -m gyrator.r
 run named above them. `make demo` runs the typical corner's benches side by side and prints the
 same table for tt alone.
 
-The run is the `.ci/run` of 2026-12-25 on a clean clone of commit 063f0a6 (empty HOME, 26 minutes on 8 cores). In it 25 of the specification's 28 items passed, every failure was
-on the pending list, and all four planted faults were caught. The drawn core alone passed its
+The run is the `.ci/run` of 2026-12-25 on a clean clone of commit fe780e8 (empty HOME, 28
+minutes on 8 cores). In it 26 of its 29 items passed, every failure was on the pending list,
+and all four planted faults were caught. The drawn core alone passed its
 own run (zero DRC errors, an LVS match, area 19,115 um2).
 
 | row | specification | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_low | at most 250 kHz | 191.6 | 209.8 | 173.1 | met |
-| f0_high | at least 1000 kHz | 2064 | 2011 | 2033 | met |
+| f0_low | at most 250 kHz | 148.7 | 164.8 | 132.4 | met |
+| f0_high | at least 1000 kHz | 2063 | 2011 | 2024 | met |
 | q_500k | 3.5 to 6.5 | 4.733 | 3.813 | 6.105 | met |
-| thd_500k | at most -40 dBc | -31.84 | -36.33 | -29.01 | missed, pending |
+| thd_500k | at most -40 dBc | -31.88 | -36.42 | -29.04 | missed, pending |
 | wakeup | at most 25 us | 8 | 6 | 10 | met |
-| idd_enabled | at most 700 uA | 660.6 | - | - | met |
-| idd_powerdown | at most 1 uA | 0.02101 | 0.02237 | 0.02306 | met |
-| test_code | at most 5 % | 2.989 | 2.376 | 2.973 | met |
+| idd_enabled, no input | at most 700 uA | 660.6 | - | - | met |
+| idd_powerdown | at most 1 uA | 0.007041 | 0.02237 | 0.0231 | met |
+| test_code | at most 5 % | 2.988 | 2.377 | 2.971 | met |
 | function_tt | -1.5 to 0.5 dB | -0.164 | - | - | met |
-| function_corners | -2 to 1 dB | -0.164 | -0.3051 | 0.03291 | met |
-| stability | at most 2 mV | 6.52e-04 | 1.48e-05 | 0.01158 | met |
+| function_corners | -2 to 1 dB | -0.164 | -0.3051 | 0.0327 | met |
+| stability | at most 2 mV | 0.01448 | 0.001296 | 0.07872 | met |
 | loops | at most 20 % | 11.59 | 13.12 | 13.69 | met |
 | cdba_rin | at most 1590 Ohm | 17.9 | 25.57 | 14.65 | met |
-| model_f0 | at most 3 % | 0.05509 | 0.04233 | 0.0767 | met |
-| f0_linearity | at most 5 % | 2.018 | 1.017 | 2.218 | met (stretch) |
+| model_f0 | at most 3 % | 0.05628 | 0.04356 | 0.076 | met |
+| f0_linearity | at most 5 % | 2.121 | 1.062 | 2.346 | met (stretch) |
 | noise | at most 100 uV | 351.3 | 316.6 | 382.8 | missed (stretch) |
 | logic_bench | at most 0 | 0 | - | - | met |
 | logic_reset | at most 0 | 0 | - | - | met |
@@ -200,10 +201,10 @@ own run (zero DRC errors, an LVS match, area 19,115 um2).
 
 | row, 10 samples at tt | specification | least | greatest | status |
 |---|---|---|---|---|
-| f0_low_mismatch | at most 250 kHz | 170.8 | 214 | met |
+| f0_low_mismatch | at most 250 kHz | 126.3 | 170.6 | met |
 | q_500k_mismatch | 3.5 to 6.5 | 4.24 | 5.538 | met |
-| thd_500k_mismatch | at most -40 dBc | -33.34 | -28.01 | missed, pending |
-| test_code_mismatch | at most 5 % | 1.198 | 6.936 | missed, pending |
+| thd_500k_mismatch | at most -40 dBc | -33.4 | -28.02 | missed, pending |
+| test_code_mismatch | at most 5 % | 1.197 | 6.935 | missed, pending |
 
 The model also predicts the output noise over the half-power band and the THD of a tone, from
 the same block sweeps. Over the eight record points at each corner (`make model-record` at

@@ -361,6 +361,13 @@ take the same voltage for 500 kHz as before, so Q matches the last whole run's 4
 Raising C and Cs instead would have kept g at vb_max, but it would have changed R, Rz and every
 500 kHz row, so it was not tried.
 
+The fixture's 100 Ohm moved one other figure. `powerdown` at tt gave 0.0070 uA against 0.0210 uA
+with the 1 kOhm source, and the same 0.0070 uA with the old 720 um divider leg, so the divider is
+not the cause (`signoff sim` at tt on copies of commit fe780e8). The bench averages 140 to 150 us
+after a transient operating point, while the powered-down nodes still drift toward their leakage
+balance, which is the likely reason, although it was not traced further. ss_cold and ff_hot did
+not move.
+
 ## The model bench stopped at a dead point instead of failing
 
 With the gates 83 mV below VA and the VB pin at vb_max, the whole `.ci/run` of commit d7ec987
