@@ -318,14 +318,15 @@ At vb_max the MRC gates sat 50 mV below VA, g was about 6 uS, and the MRCs' comm
 reached the CDBA outputs through path mismatch about 20 times over. In the whole run of
 2026-12-24 (extracted core, before the fix), 4 of 10 samples had no -3 dB band at vb_max, one
 gave 23 kHz, and `w_offset_mv` (the worst DC offset of a w node from X) ran from 185 to 1390 mV.
-VB now reaches the MRC gates through a 72/73 rppd divider (2.6 kOhm and 187 kOhm, switched off
-with EN, 1 pF on its tap), so at vb_max = 2.95 V the gates sit 90 mV below VA and g stays near
-10 uS. The divider draws about 15 uA from the VB pin while enabled. `signoff sim signoff/bpf.toml
-tuning --corner tt --samples 10` then gave f0_low of 193 kHz at tt and 118 to 235 kHz in 9 of
+VB was then brought to the MRC gates through a 72/73 rppd divider (2.6 kOhm and 187 kOhm,
+switched off with EN, 1 pF on its tap), so that at vb_max = 2.95 V the gates sat 90 mV below VA
+and g stayed near 10 uS, and the divider drew about 15 uA from the VB pin while enabled. `signoff sim
+signoff/bpf.toml tuning --corner tt --samples 10` then gave f0_low of 193 kHz at tt and 118 to 235 kHz in 9 of
 10 samples. Sample 3 still had no band (its w nodes ran to a rail, `w_offset_mv` = 2000), so
 f0_low_mismatch stayed open until the path mismatch itself was reduced. With the lengthened
-mirrors (section "Mismatch: contributors and the mirror cure") every sample is resonant, 170.8 to 214 kHz in the `.ci/run` of
-2026-12-24 on a clean clone of commit 4e66959.
+mirrors (section "Mismatch: contributors and the mirror cure") every sample was resonant, 170.8
+to 214 kHz in the `.ci/run` of 2026-12-24 on a clean clone of commit 4e66959. The divider's
+ratio was changed later (section "f0 at vb_max with fast devices at -20 C").
 
 ## f0 at vb_max with fast devices at -20 C
 
