@@ -49,7 +49,7 @@ MRC1 and MRC3 is the drawn core (`layout/gyrator_core.tcl`).
 | IN | analog | input, AC-coupled by Cs, from a source impedance of at most 100 Ohm, and driven or AC-grounded in test mode |
 | OUT | analog | band-pass output at the VCM level (about 1.75 to 1.86 V), for loads of 3 to 5 pF. A lighter load leaves the output amplifier with little phase margin. |
 | VA | analog | MRC reference gate, 3.0 V |
-| VB | analog | tuning voltage, 1.8 to 2.95 V, which draws about 13 uA while EN is high |
+| VB | analog | tuning voltage, 1.8 to 2.95 V, which loads its source while EN is high (Setting f0) |
 | IBIAS | analog | 10 uA reference current drawn from VDD |
 | EN, TEST | 3.3 V logic | enable and production test mode, switching between 1.3 and 1.6 V |
 | OSC, ENL, TESTL | VDDL logic | slicer output and down-shifted RDY and TEST, to the counter |
@@ -88,9 +88,10 @@ record.
 
 VB for a given f0 moves by up to 0.11 V over the corners and by some 20 mV over mismatch, so a
 system that needs f0 within a few percent trims VB once, for example with the test mode below.
-At vb_max the MRC gates sit 83 mV below VA, where g is about 9 uS at tt. There the path mismatch
-of the CDBAs moves the peak gain by several dB from sample to sample (-8.8 to +3.3 dB over 10
-samples at tt in the `tuning` bench of the `.ci/run` of the Results).
+At vb_max the MRC gates sit 83 mV below VA, where g is about 9 uS at tt, and the VB pin draws
+12.6 uA at tt (`tuning` bench of the `.ci/run` of the Results). There the path mismatch of the
+CDBAs moves the peak gain by several dB from sample to sample (-8.8 to +3.3 dB over its 10
+samples at tt).
 
 ![Tuning curve, model and transistors](tuning.png)
 
